@@ -1,0 +1,27 @@
+* HOUPAD core: Schmitt trigger, drivers, READY, header and isolation
+.include houpad_header.spice
+.include houpad_schmitt.spice
+.include houpad_driver.spice
+.include houpad_ready.spice
+.include houpad_iso.spice
+
+.subckt houpad_core PADI REF EN OUTP OUTN VDD VSS
+xheader ENB VDDG VDD houpad_header
+xschmitt PADI REF XN XP VDDG VDD VSS houpad_schmitt
+xdriver XN DN DP VDDG VDD VSS houpad_driver
+xready XN DP DN READY VDDG VDD VSS houpad_ready
+xiso EN READY DP DN OUTP OUTN ENB CLAMP VDDG VDD VSS houpad_iso
+
+* estimated wire loads, removed once the core is drawn
+cw_padi PADI VSS 2f
+cw_xn XN VSS 1f
+cw_xp XP VSS 1f
+cw_dn DN VSS 1f
+cw_dp DP VSS 1f
+cw_vddg VDDG VSS 3f
+cw_ready READY VSS 1f
+cw_enb ENB VSS 1f
+cw_clamp CLAMP VSS 1f
+cw_outp OUTP VSS 2f
+cw_outn OUTN VSS 2f
+.ends houpad_core
