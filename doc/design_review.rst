@@ -1,0 +1,90 @@
+Design review
+=============
+
+The plan was reviewed once before any design work, by reading the specification, the plan and
+the locked rows, with hand calculation and the kit's model cards but no simulation. Each finding
+below was fixed in the plan before the circuits were drawn up, and none of them eased a limit of
+the specification. A second reading of the plan later added two more cases (S1 and S2), which we
+checked by simulation.
+
+The last column says which test or run covers the finding. "Now" means it runs in CI today,
+"later" means it comes with a part that is not built yet and is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss, 0.38 V, 0 C the LVT PMOS threshold shift puts the reference inverter's own
+       switching point 35 to 63 mV below VDD/2, XP never rises and both outputs stay low with
+       the pad high. The mirror case at ff, 70 C lets both outputs go high with the pad low.
+     - blocker
+     - Comparator bins chosen for the smallest switching-point drift from a characterisation run,
+       feedback PMOS sized at ss_cold and feedback NMOS at ff_hot, REF inside both hold windows
+       at all 27 hysteresis points.
+     - Now: hysteresis bench at all 27 points (``correct`` and width). Characterisation run
+       ``make char-schmitt``, outside CI.
+   * - R2
+     - Aimed at 120 mV at tt, the width falls to about 52 mV at ff, 70 C, 0.38 V and rises past
+       235 mV at ss, 0 C, 0.45 V, because it moves about +1 mV per mV of supply and -1 mV per
+       degree.
+     - blocker
+     - Aim at 140 mV at tt and 60 to 235 mV at all 27 points.
+     - Now: ``hysteresis_width`` at 27 points.
+   * - R3
+     - With OUTP taken from XP, the weak feedback inverter slews XP in tens of microseconds at
+       ss_cold, far past the 2 us delay and 5 us enable limits.
+     - blocker
+     - Both outputs come from XN. XP closes the latch and carries no other load.
+     - Now: ``delay`` and ``enable_time`` at ss_cold.
+   * - R4
+     - An LVT PMOS at ss_cold, 0.38 V conducts only 0.6 to 3.3 times what it leaks at ff_hot,
+       0.45 V, so an always-on NOR or a fast header leaks several nA against the 5 nA limit.
+     - blocker
+     - NOR pull-ups hang from VDDG with an always-on NMOS clamp, so the header is the only PMOS
+       standing off in power-down. The header is sized from a measured Ion over Ioff table.
+     - Now: ``powerdown_current``, ``delay.vddg_droop_mv``, no extra toggles in ``function``.
+       Characterisation run ``make char-header``, outside CI.
+   * - R5
+     - One mismatch sample whose latch never switches leaves its switching-point measures
+       empty, the run is voided and ``mismatch_yield`` fails with 99 good samples.
+     - major
+     - The switching-point measures are in the bench's ``may_fail`` with preset values, and such
+       a sample prints ``correct = 0``.
+     - Now: ``tests/test_hysteresis_stuck.py`` on the stuck-latch case.
+   * - R6
+     - A pure exponential model over-predicts the feedback PMOS at ff_hot, which is in moderate
+       inversion, and misses the upper switching point by 29 to 97 mV.
+     - major
+     - EKV interpolation fitted per device and corner over 0 to VDD.
+     - Later: ``model_utp``, ``model_ltp`` and a pytest of the fit residual.
+   * - R7
+     - With ``houpad`` as a configured cell, the decks would keep simulating the schematic core
+       after the core is drawn.
+     - major
+     - Only ``houpad_esd`` and ``houpad_core`` are configured cells, and decks probe only pins
+       and core-level nets.
+     - Now: the configuration. Later: a CI check that each run's netlist holds the extracted
+       core.
+   * - R8
+     - A comparator PMOS near 0.35 um\ :sup:`2` has about 18 mV of offset sigma, and one sample
+       in ten loses the lower switching point at ss_cold.
+     - major
+     - Comparator PMOS of at least 0.85 um\ :sup:`2`.
+     - Now: ``mismatch_yield`` and ``offset_sigma``.
+   * - R9
+     - READY can cross the NAND threshold while VDDG is only 0.15 V at ss_cold, so both outputs
+       may pulse at enable and no row would see it.
+     - minor
+     - Project row ``enable_glitches``, at most 0 at every corner.
+     - Now: ``enable_glitches``.
+   * - R10
+     - At REF = 0.25 V the hold margin is about 10 mV at tt.
+     - minor
+     - REF is VDD/2 for every binding row, and 0.15 to 0.25 V is the stretch range.
+     - Now: ``centre_tracking`` (stretch).

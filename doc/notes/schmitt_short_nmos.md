@@ -1,0 +1,13 @@
+# Hysteresis collapse with a short comparator NMOS
+
+## Symptom
+
+With a 3.5/0.15 comparator NMOS (five fingers, 2.5/1 PMOS) and narrow feedback devices, the quasi-static width was 20 to 40 mV at tt and below 5 mV at ff_hot, 0.45 V and 70 C, while ss_cold gave about 140 mV. Changing the feedback bins moved the tt width but not the collapse at ff_hot.
+
+## Cause
+
+The pair only regenerates when the feedback transconductance times the output resistance at XN and XP exceeds one. At L = 0.15 um the comparator NMOS has strong drain-induced barrier lowering, so its output resistance is low, and it drops further at ff_hot where the devices leave weak inversion. The weak-inversion width formula (VDD minus 2nUT ln R) assumes saturated devices and does not see this.
+
+## Fix
+
+The comparator NMOS now uses L = 0.5 um (three 3.5/0.5 fingers). The ff_hot width at 0.45 V went from under 5 mV to about 116 mV, at the cost of a larger switching-point drift than the best L = 0.15 um pairs.

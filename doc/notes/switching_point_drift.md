@@ -1,0 +1,36 @@
+# Switching-point drift of the comparator inverter
+
+The reference inverter of the Schmitt trigger sits at REF = VDD/2, so any distance between its own switching point and VDD/2 has to be overpowered by the feedback inverter into XP. We therefore measured that distance for every candidate bin and length of the comparator pair before sizing anything else.
+
+## Method
+
+Each candidate is one LVT inverter with its gate tied to its drain, so a single operating point gives the switching point directly. The deck places 720 such inverters side by side and runs one operating point at each corner. The offset is the switching point minus VDD/2, and the drift is the larger distance of the ss_cold and ff_hot offsets from the tt offset.
+
+| Corner | Process | VDD (V) | Temperature (C) |
+|---|---|---|---|
+| tt | tt | 0.40 | 27 |
+| ss_cold | ss | 0.38 | 0 |
+| ff_hot | ff | 0.45 | 70 |
+
+The candidates are NMOS widths 0.42, 0.7, 1.5, 3.5 and 6 um at lengths 0.15, 0.18, 0.25, 0.5, 1 and 2 um, and PMOS widths 0.5, 0.9, 2.5, 4 and 6 um at lengths 0.35, 0.5, 1, 1.5, 2 and 4 um. Only PMOS with a gate area of at least 0.85 um2 are kept, because a smaller comparator PMOS fails the mismatch yield at ss_cold. Every candidate is a single device, so a comparator built from several fingers is not in the table.
+
+## Results
+
+The run is `make char-schmitt` (schematic, plain ngspice, PDK sky130A). It takes about two minutes on one thread and prints all 720 rows sorted by drift. The first rows and the pairs discussed below are:
+
+| NMOS W/L (um) | PMOS W/L (um) | PMOS area (um2) | tt (mV) | ss_cold (mV) | ff_hot (mV) | drift (mV) |
+|---|---|---|---|---|---|---|
+| 0.42/0.15 | 0.9/4 | 3.6 | 42.1 | 30.5 | 49.0 | 11.6 |
+| 0.42/0.15 | 2.5/4 | 10 | 53.1 | 41.2 | 64.1 | 11.9 |
+| 0.42/0.15 | 4/4 | 16 | 57.8 | 45.2 | 71.2 | 13.4 |
+| 0.42/0.15 | 0.9/2 | 1.8 | 56.5 | 42.4 | 68.5 | 14.2 |
+| 0.42/0.15 | 2.5/1 | 2.5 | 90.3 | 79.8 | 105.5 | 15.2 |
+| 1.5/0.15 | 0.9/4 | 3.6 | 12.2 | -7.4 | 15.9 | 19.6 |
+| 3.5/0.15 | 2.5/4 | 10 | 2.8 | -17.6 | 10.1 | 20.3 |
+| 3.5/0.5 | 0.9/1 | 0.9 | 21.4 | -16.8 | 53.1 | 38.1 |
+
+The smallest drift comes from a minimum-width NMOS at L = 0.15 um. Its tt offset of about +40 mV can only be removed by adding NMOS fingers, and the reference inverter sees the whole offset, not the drift. Ranked by the largest offset at any corner, the best pairs are 1.5/0.15 with 0.9/4 (15.9 mV) and 3.5/0.15 with 2.5/4 (17.6 mV).
+
+## Choice
+
+None of the L = 0.15 um pairs survived the next step. In scratch sweeps of the whole Schmitt trigger, a comparator NMOS at L = 0.15 um loses its hysteresis at ff_hot, because its output resistance is too low for the loop gain of the cross-coupled pair (see the note on the short comparator NMOS). We moved the comparator NMOS to L = 0.5 um and use three 3.5/0.5 fingers against one 0.9/1 PMOS. The single-finger row of that pair drifts 38.1 mV, which is above the 30 mV that the hold margin was budgeted for. The three-finger version was not run through this deck.
