@@ -9,7 +9,7 @@
 xheader ENB VDDG VDD houpad_header
 xschmitt PADI REF XN XP VDDG VDD VSS houpad_schmitt
 xdriver XN DN DP VDDG VDD VSS houpad_driver
-xready XN DP DN READY VDDG VDD VSS houpad_ready
+xready PADI XN DP DN CLAMP READY VDDG VDD VSS houpad_ready
 xiso EN READY DP DN OUTP OUTN ENB CLAMP VDDG VDD VSS houpad_iso
 
 * estimated wire loads, removed once the core is drawn

@@ -13,9 +13,9 @@ xng VDDG ENB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1
 
 * clamp, NAND(EN, READY)
 xpa CLAMP EN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, no timing on disable
-xpr CLAMP READY VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, already far stronger than the NMOS stack
-xna CLAMP EN na VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; L = 2 um conducts most at ss_cold, CLAMP falls in 0.2 us
-xnr na READY VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; smaller gate than xna, READY is a weak node
+xpr CLAMP READY VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; L = 1 um, weaker against the NMOS stack while READY is part-way up
+xna CLAMP EN na VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; L = 0.5 um, CLAMP must fall quickly at ss_cold
+xnr na READY VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; as xna
 
 * DN switches one inverter ahead of DP, so each NOR also takes the other output and
 * cannot rise before it has fallen.
@@ -24,7 +24,7 @@ xnr na READY VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58
 xpp1 pp1 CLAMP VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; three in series drive 10 fF in 0.5 us at ss_cold
 xpp2 pp2 DP pp1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as xpp1
 xpp3 OUTP OUTN pp2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as xpp1
-xnp1 OUTP DP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; falls through 10 fF and the other NOR in 0.3 us at ss_cold
+xnp1 OUTP DP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; falls through 10 fF and the other NOR in 0.3 us at ss_cold
 xnp2 OUTP CLAMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; always-on clamp, minimum
 xnp3 OUTP OUTN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small, it only completes the gate and loads the other output
 
@@ -32,7 +32,7 @@ xnp3 OUTP OUTN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd
 xpn1 pn1 CLAMP VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as xpp1
 xpn2 pn2 DN pn1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as xpp1
 xpn3 OUTN OUTP pn2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as xpp1
-xnn1 OUTN DN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as xnp1
+xnn1 OUTN DN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; as xnp1
 xnn2 OUTN CLAMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as xnp2
 xnn3 OUTN OUTP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as xnp3
 .ends houpad_iso

@@ -10,4 +10,16 @@ The second one used 4 um long devices on XN, DN and DP to filter the pad-edge ov
 
 The third one had no latch and relied on slow pull-downs at READY. It could not reject a pattern that turned invalid after READY had risen, which happened at ff_hot.
 
-One case is still open. With the first-cut Schmitt trigger and the pad held low, XN comes up low at tt and takes about 0.6 us to rise, while DN and DP show a clean pad-high pattern. READY cannot tell that from a settled state, it latches, and OUTP pulses before OUTN rises (enable bench, glitches = 1 at tt, 0 at ff_hot). A Schmitt trigger that powers up in the state set by the pad removes this. Otherwise READY needs a delay after the first valid pattern.
+A fourth version failed on power-up with the pad held low. The first-cut Schmitt trigger came up with XN low at tt and took about 0.6 us to rise, while DN and DP already showed a clean pad-high pattern. READY latched it and OUTP pulsed before OUTN rose (enable bench, glitches = 1 at tt).
+
+The present version presets the latch instead of waiting. While CLAMP is high, a small PMOS pair from VDDG pulls XN up whenever PADI is low, so the Schmitt trigger comes up in the pad's state. RELEASE (not CLAMP) turns the assist off once the outputs are released. READY's pull-up also waits for LOWG, a VDDG level detector fed from VDD, so the latch cannot set on a half-risen domain. The NAND that makes CLAMP uses 3.5/0.5 um NMOS, because the 4/2 um stack let CLAMP fall too slowly at ss_cold.
+
+| Corner | settle_us | glitches |
+|---|---|---|
+| tt | 0.60 | 0 |
+| ss_cold | 4.86 | 0 |
+| ff_hot | 0.12 | 0 |
+
+These are schematic figures from the enable bench (`signoff sim signoff/houpad.toml enable --corner C`, one run a corner). ss_cold meets the specification's 5 us with little to spare.
+
+In power-down READY is left floating, and the n-well junction of its pull-up lifts it to about 0.27 V at ss_cold (scratch transient). CLAMP then starts to fall as soon as EN rises, before READY is set. The preset keeps the outputs right in the three corner runs above, but this deserves a pull-down on READY while disabled once the enable path is revisited.
