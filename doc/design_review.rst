@@ -88,3 +88,20 @@ The last column says which test or run covers the finding. "Now" means it runs i
      - minor
      - REF is VDD/2 for every binding row, and 0.15 to 0.25 V is the stretch range.
      - Now: ``centre_tracking`` (stretch).
+   * - S1
+     - At ss_cold the outputs follow XN about a microsecond after a pad edge, while XP takes far
+       longer to latch. If the pad returns to mid-supply 2 us after the edge, the XN-side
+       feedback still holds the old state at full strength and the outputs fall back, so a
+       ringing edge chatters. The slow ramps and rail-to-rail testbenches cannot see it.
+     - major
+     - Open. The outputs at ss_cold are still slower than 2 us, so the case cannot pass before the delay does. The fix is to size the reference inverter and the XP-side feedback so that XP settles within the output delay.
+     - Now: ``inband`` testbench, project row ``inband_hold`` (every corner), listed as open.
+   * - S2
+     - The feedback overpowers the reference inverter only while REF is inside a window as wide
+       as the pad's own hysteresis. With one comparator-to-feedback ratio on both sides, the
+       mismatch of the reference inverter and the supply and temperature slopes leave no margin
+       at ff, 0.38 V, 70 C, where the window is narrowest, and mismatch was run only at ss_cold
+       and tt.
+     - major
+     - Open. The whole run shows 3 of 20 samples losing a latch state at ff, 0.38 V, 70 C. The fix is a lower comparator-to-feedback ratio on the two inverters driving XP than on XN.
+     - Now: project row ``ref_hold``, 20 mismatch samples at ss_cold and ff_hot, both at 0.38 V and 70 C, listed as open.
