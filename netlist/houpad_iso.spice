@@ -9,6 +9,9 @@ xne3 ENB EN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 
 
 * Discharge VDDG while disabled. Left floating, the gated nodes sit near VDDG and READY
 * would take the stale DN for a valid level at the next enable.
+* header n-well, estimated until the header is drawn
+cw_nwell ENB VSS 20f
+
 xng VDDG ENB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; holds VDDG against the header leakage, no timing
 
 * clamp, NAND(EN, READY)
@@ -20,19 +23,23 @@ xnr na READY VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 p
 * DN switches one inverter ahead of DP, so each NOR also takes the other output and
 * cannot rise before it has fallen.
 
+* The D-input pull-downs sit in the driver's p-well on VDDG, for the same forward body
+* bias. The clamps stay in the substrate because they must hold with VDDG at 0 V.
+
 * OUTP = NOR(DP, CLAMP, OUTN)
-xpp1 pp1 CLAMP VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; three in series drive 10 fF in 0.5 us at ss_cold
-xpp2 pp2 DP pp1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as xpp1
-xpp3 OUTP OUTN pp2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as xpp1
-xnp1 OUTP DP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; falls through 10 fF and the other NOR in 0.3 us at ss_cold
-xnp2 OUTP CLAMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; always-on clamp, minimum
-xnp3 OUTP OUTN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small, it only completes the gate and loads the other output
+xpp1 pp1 CLAMP VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; wide, so OUTP starts to rise while OUTN is still falling
+xpp2 pp2 DP pp1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpp3 OUTP OUTN pp2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnp1 OUTP DP VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnp2 OUTP CLAMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; always-on clamp
+xnp3 OUTP OUTN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * OUTN = NOR(DN, CLAMP, OUTP)
-xpn1 pn1 CLAMP VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as xpp1
-xpn2 pn2 DN pn1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as xpp1
-xpn3 OUTN OUTP pn2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as xpp1
-xnn1 OUTN DN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; as xnp1
-xnn2 OUTN CLAMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as xnp2
-xnn3 OUTN OUTP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as xnp3
+xpn1 pn1 CLAMP VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpn2 pn2 DN pn1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpn3 OUTN OUTP pn2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnn1 OUTN DN VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnn2 OUTN CLAMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; always-on clamp
+xnn3 OUTN OUTP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 .ends houpad_iso
