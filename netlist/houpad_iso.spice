@@ -7,11 +7,12 @@ xne1 ENB EN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 
 xne2 ENB EN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as xne1
 xne3 ENB EN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as xne1
 
-* Discharge VDDG while disabled. Left floating, the gated nodes sit near VDDG and READY
-* would take the stale DN for a valid level at the next enable.
-* header n-well, estimated until the header is drawn
+* ENB also drives the header's n-well, and its NMOS must sink the well junction current
+* while enabled (about 40 nA at ff_hot). The well capacitance is an estimate until drawn.
 cw_nwell ENB VSS 20f
 
+* Discharge VDDG while disabled. Left floating, the gated nodes sit near VDDG and READY
+* would take the stale DN for a valid level at the next enable.
 xng VDDG ENB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; holds VDDG against the header leakage, no timing
 
 * clamp, NAND(EN, READY)
@@ -27,12 +28,12 @@ xnr na READY VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 p
 * bias. The clamps stay in the substrate because they must hold with VDDG at 0 V.
 
 * OUTP = NOR(DP, CLAMP, OUTN)
-xpp1 pp1 CLAMP VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; wide, so OUTP starts to rise while OUTN is still falling
+xpp1 pp1 CLAMP VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; wide, the stack is set by xpp3
 xpp2 pp2 DP pp1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpp3 OUTP OUTN pp2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpp3 OUTP OUTN pp2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; narrow, so OUTP waits for OUTN to be well down
 xnp1 OUTP DP VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xnp2 OUTP CLAMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; always-on clamp
-xnp3 OUTP OUTN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnp3 OUTP OUTN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; in the substrate, a VDDG body couples the enable step into OUTP
 
 * OUTN = NOR(DN, CLAMP, OUTP)
 xpn1 pn1 CLAMP VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
