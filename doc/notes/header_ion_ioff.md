@@ -47,15 +47,29 @@ Standard and HVT devices have far better ratios but conduct well under a picoamp
 
 ## Chosen size
 
-The header (netlist/houpad_header.spice) is four LVT fingers of W = 5 um, L = 2 um in parallel, 20 um in all. From the table this gives about 11.6 nA at ss_cold and 3.6 nA of leakage at ff_hot. Three fingers (2.7 nA) met the enable row with only 0.4 us to spare at ss_cold, so we took the fourth finger and spent about 0.6 nA over the 3 nA header target, keeping the macro inside the specification's 5 nA.
+The header (netlist/houpad_header.spice) is four LVT fingers of W = 5 um, L = 2 um in parallel, 20 um in all. With the n-well at VDD this gives about 11.6 nA at ss_cold and 3.6 nA of leakage at ff_hot. Three fingers (2.7 nA) met the enable row with only 0.4 us to spare at ss_cold, so we took the fourth finger and spent about 0.6 nA over the 3 nA header target, keeping the macro inside the specification's 5 nA.
 
-| Figure | Corner | Value |
-|---|---|---|
-| Power-down supply current, worse pad state | ff_hot | 3.74 nA |
-| Power-down supply current, worse pad state | tt | 0.052 nA |
-| ENB falling to 50 % after EN | ss_cold | 0.38 us |
-| VDDG from 0 V to 90 % of VDD after EN | ss_cold | 2.2 us (pad low), 2.4 us (pad high) |
+## Body bias
 
-The currents come from the powerdown bench (`signoff sim` on a copy of signoff/houpad.toml with its own name, `--corner ff_hot` and `--corner tt`). The enable times come from a scratch transient of the whole macro with EN rising through 10 kohm, one instance with the pad held high and one held low.
+Even four fingers could not feed the gated domain at ss_cold. Every rising output or driver node draws its charge through the header, and at about 11 nA the header behaves like a current source once VDDG has dropped by 50 mV or so. The delay testbench showed VDDG sagging by 62 mV at ss_cold and the rising edges of DN and OUTP waiting on the header.
 
-All three are from the schematic with the Schmitt trigger and driver still at their first-cut sizes, so they must be rerun once those blocks are sized. The gated domain's capacitance was not estimated separately, it is whatever the current netlists present.
+The header now sits in an n-well of its own that is tied to ENB. While the macro is enabled ENB is at 0 V, so the source junction is forward biased by the supply and the threshold drops. In power-down ENB is at VDD and the device is exactly the plain header of the table above, so the off current does not change. The figures below are DC operating points of one 5/2 um finger (VSG = VSD = VDD), from a scratch deck with the corner models that signoff writes for each corner.
+
+| Corner | n-well at VDD | n-well at 0 V | Well junction current |
+|---|---|---|---|
+| ss_cold | 2.86 nA | 40.5 nA | 2.4 pA |
+| tt | 82.5 nA | 536 nA | 49 pA |
+| ff_hot | 1.40 uA | 3.27 uA | 4.8 nA |
+
+The junction current is taken from VDD only while enabled. At tt it adds well under 1 nW to the active power, and at ff_hot it is sunk by the ENB pull-down. Note that the kit's models were fitted with the body reverse biased, so the forward-bias figures are an extrapolation of the model and must be checked on silicon. The vertical PNP formed by the source, the n-well and the substrate is not in the models either. At 0.45 V of forward bias it can only add current to VSS while enabled, and it does not affect the power-down figures.
+
+The n-well needs its own spacing from the always-on n-well in the layout. Its capacitance loads ENB, and an estimate of 20 fF is placed beside the ENB driver until the header is drawn.
+
+| Figure | Corner | Before | With the body bias |
+|---|---|---|---|
+| Power-down supply current, worse pad state | ff_hot | 3.77 nA | 3.77 nA |
+| Power-down supply current, worse pad state | tt | 0.058 nA | 0.058 nA |
+| VDDG droop during the output edges | ss_cold | 62 mV | 8.9 mV |
+| Enable settling time | ss_cold | 4.86 us | 2.19 us |
+
+These are schematic figures from `signoff sim signoff/houpad.toml powerdown --corner ff_hot` (and `--corner tt`), `signoff sim signoff/houpad.toml delay --corner ss_cold` and `signoff sim signoff/houpad.toml enable --corner ss_cold`. The "with" column is the macro with the driver and NOR changes described in the note on driver body bias, so it does not isolate the header alone. The "before" column is the previous commit run the same way. With only the header changed, the enable run gave 2.10 us, and a scratch copy of the delay testbench with inner probes gave 11 mV of droop.
