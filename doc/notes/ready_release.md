@@ -16,10 +16,10 @@ The present version presets the latch instead of waiting. While CLAMP is high, a
 
 | Corner | settle_us | glitches |
 |---|---|---|
-| tt | 0.60 | 0 |
-| ss_cold | 4.86 | 0 |
-| ff_hot | 0.12 | 0 |
+| tt | 0.43 | 0 |
+| ss_cold | 2.19 | 0 |
+| ff_hot | 0.11 | 0 |
 
-These are schematic figures from the enable bench (`signoff sim signoff/houpad.toml enable --corner C`, one run a corner). ss_cold meets the specification's 5 us with little to spare.
+These are schematic figures from the enable testbench (`signoff sim signoff/houpad.toml enable --corner C`, one run a corner), with the body-biased header and driver. Before those changes ss_cold took 4.86 us, most of it spent charging VDDG through the header.
 
-In power-down READY is left floating, and the n-well junction of its pull-up lifts it to about 0.27 V at ss_cold (scratch transient). CLAMP then starts to fall as soon as EN rises, before READY is set. The preset keeps the outputs right in the three corner runs above, but this deserves a pull-down on READY while disabled once the enable path is revisited.
+In power-down READY is left floating, and the n-well junction of its pull-up lifts it to about 0.27 V at ss_cold (scratch transient). CLAMP then starts to fall as soon as EN rises, before READY is set. We tried an NMOS from READY to VSS gated by ENB, so that CLAMP would sit at the full supply while VDDG comes up. The outputs stayed down (peak 16 mV instead of 18 mV at ss_cold), but settle_us at ss_cold rose to 5.37 us, because READY then starts from 0 V and its minimum pull-up has to lift it all the way. The pull-down was removed. The 18 mV peak is the level the clamped outputs reach at ss_cold while VDDG rises, against the 38 mV (10 % of VDD) that the enable testbench counts as a pulse.
