@@ -8,6 +8,15 @@ Every NMOS in the driver, and the two D-input pull-downs of the NOR gates (xnp1,
 
 The clamps (xnp2, xnn2) and the cross-coupled pull-downs (xnp3, xnn3) stay in the substrate. The clamps must hold with VDDG at 0 V. The cross-coupled pair was tried in the p-well too, and the junction capacitance then coupled the VDDG step at enable into the clamped outputs (44 mV on OUTN at ss_cold against the 38 mV glitch threshold, enable glitches = 2). In the substrate the peak is 18 mV.
 
+The forward-biased junctions of both wells draw current while enabled. The power testbench (`signoff sim signoff/houpad.toml power --corner C`, schematic) gives the active power below, against the previous commit run the same way.
+
+| Corner | Before | With both wells biased |
+|---|---|---|
+| tt | 2.34 nW | 3.25 nW |
+| ff_hot | 199 nW | 280 nW |
+
+The row is 40 nW at tt, so this leaves plenty of room. There is no active power row at ff_hot.
+
 The p-well capacitance is an estimate (20 fF from VDDG to VDD in houpad_driver) until the block is drawn. Note that the kit's models were fitted with the body reverse biased, so the forward-bias figures are an extrapolation. The vertical NPN formed by the source, the p-well and the deep n-well is not in the models. It can only add current from VDD while enabled.
 
 ## Sizes

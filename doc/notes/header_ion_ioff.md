@@ -61,7 +61,7 @@ The header now sits in an n-well of its own that is tied to ENB. While the macro
 | tt | 82.5 nA | 536 nA | 49 pA |
 | ff_hot | 1.40 uA | 3.27 uA | 4.8 nA |
 
-The junction current is taken from VDD only while enabled. At tt it adds well under 1 nW to the active power, and at ff_hot it is sunk by the ENB pull-down. Note that the kit's models were fitted with the body reverse biased, so the forward-bias figures are an extrapolation of the model and must be checked on silicon. The vertical PNP formed by the source, the n-well and the substrate is not in the models either. At 0.45 V of forward bias it can only add current to VSS while enabled, and it does not affect the power-down figures.
+The junction current is taken from VDD only while enabled, and it is sunk by the ENB pull-down. Its share of the active power is given with the driver's in the note on driver body bias. Note that the kit's models were fitted with the body reverse biased, so the forward-bias figures are an extrapolation of the model and must be checked on silicon. The vertical PNP formed by the source, the n-well and the substrate is not in the models either. At 0.45 V of forward bias it can only add current to VSS while enabled, and it does not affect the power-down figures.
 
 The n-well needs its own spacing from the always-on n-well in the layout. Its capacitance loads ENB, and an estimate of 20 fF is placed beside the ENB driver until the header is drawn.
 
