@@ -12,10 +12,10 @@ The forward-biased junctions of both wells draw current while enabled. The power
 
 | Corner | Before | With both wells biased |
 |---|---|---|
-| tt | 2.34 nW | 3.25 nW |
-| ff_hot | 199 nW | 280 nW |
+| tt | 2.34 nW | 4.03 nW |
+| ff_hot | 199 nW | 327 nW |
 
-The row is 40 nW at tt, so this leaves plenty of room. There is no active power row at ff_hot.
+About 0.8 nW of the rise at tt comes from the shorter READY PMOS (0.42/0.35 um on XN, DN and DP), which cut the load on those nodes. The row is 40 nW at tt, so this leaves plenty of room. There is no active power row at ff_hot.
 
 The p-well capacitance is an estimate (20 fF from VDDG to VDD in houpad_driver) until the block is drawn. Note that the kit's models were fitted with the body reverse biased, so the forward-bias figures are an extrapolation. The vertical NPN formed by the source, the p-well and the deep n-well is not in the models. It can only add current from VDD while enabled.
 
@@ -40,8 +40,8 @@ The share of the driver and NOR gates was measured from XN crossing VDD/2 to the
 |---|---|---|---|---|
 | Previous netlists, ideal XN | 2.26 | 1.49 | 1.72 | 2.34 |
 | Previous netlists, real XN | 2.85 | 2.05 | 4.75 | 5.38 |
-| Present netlists, ideal XN | 0.65 | 0.36 | 0.32 | 0.59 |
-| Present netlists, real XN | 0.69 | 0.39 | 1.61 | 1.88 |
+| Present netlists, ideal XN | 0.64 | 0.35 | 0.32 | 0.58 |
+| Present netlists, real XN | 0.69 | 0.39 | 1.59 | 1.86 |
 
 With an ideal XN every edge is now under 0.7 us. With the present Schmitt trigger XN rises at only 0.08 V/us at ss_cold, and DN cannot fall until XN is near the top (about 0.3 V), so 1.1 us of the pad-falling share is spent waiting on XN. Making the first stage larger does not help. A 3.5/0.5 um first stage fell 0.2 us sooner behind XN but loaded XN enough to slow it by 0.35 us.
 
@@ -49,8 +49,8 @@ The delay testbench itself (`signoff sim signoff/houpad.toml delay --corner C`, 
 
 | Corner | rise_p | rise_n | fall_p | fall_n | tpd_us | vddg_droop_mv |
 |---|---|---|---|---|---|---|
-| tt | 0.125 | 0.102 | 0.232 | 0.252 | 0.252 | 13.5 |
-| ss_cold | 0.873 | 0.570 | 4.09 | 4.36 | 4.36 | 8.9 |
-| ff_hot | 0.047 | 0.043 | 0.061 | 0.065 | 0.065 | 15.5 |
+| tt | 0.124 | 0.102 | 0.231 | 0.251 | 0.251 | 14.2 |
+| ss_cold | 0.867 | 0.564 | 4.05 | 4.32 | 4.32 | 8.9 |
+| ff_hot | 0.047 | 0.043 | 0.061 | 0.065 | 0.065 | 15.3 |
 
 The ss_cold figure still misses the 2 us row. XN reaches VDD/2 2.5 us after the pad on the falling edge, so the row cannot be met from the driver side alone. The attempts on the driver side are in the note on driver delay.

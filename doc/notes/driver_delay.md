@@ -4,7 +4,7 @@ Symptom: the delay row (tpd_us at most 2 us at ss_cold) failed at 8.53 us, with 
 
 Cause: two things on the driver side, and one outside it. The header gave only about 11 nA at ss_cold, so every rising node in the gated domain waited on it. Every falling node went through an NMOS that gives a tenth of the PMOS current per um, into the gates of the next NMOS. And XN itself rises at about 0.08 V/us at ss_cold, so the first stage sees a slow ramp on the pad-falling edge.
 
-Status: the driver and NOR gates now take 0.32 to 0.65 us from XN at VDD/2 to the outputs when XN has a 0.25 us edge. The row still fails at 4.36 us because of the XN ramp, which belongs to the Schmitt trigger. The macro-level figure is below 2 us only once XN reaches VDD/2 within about 0.5 us of the pad on both edges.
+Status: the driver and NOR gates now take 0.32 to 0.64 us from XN at VDD/2 to the outputs when XN has a 0.25 us edge. The row still fails at 4.32 us because of the XN ramp, which belongs to the Schmitt trigger. The macro-level figure is below 2 us only once XN reaches VDD/2 within about 0.5 us of the pad on both edges.
 
 ## Attempts
 
@@ -17,7 +17,8 @@ Each attempt was a schematic run at ss_cold. "Scratch" is a copy of the delay te
 | 2 | as 1, driver and NOR NMOS at L = 0.35 um, one stage-2 finger | 6.64 us | 3.96 us | scratch |
 | 3 | as 2, widths swept with an ideal XN (NOR pull-downs 3.5 to 7 um, stage 2 up to 7 um, pull-ups 1 to 3 um) | | 1.36 us at best | scratch, ideal XN |
 | 4 | as 2, all driver NMOS and the NOR D-input pull-downs in a p-well on VDDG, sizes of the note on driver body bias | 4.36 us | 1.88 us (0.65 us with an ideal XN) | `signoff sim signoff/houpad.toml delay --corner ss_cold` |
+| 5 | as 4, READY PMOS on XN, DN and DP at 0.42/0.35 um | 4.32 us | 1.86 us (0.64 us with an ideal XN) | `signoff sim signoff/houpad.toml delay --corner ss_cold` |
 
 Attempt 3 shows why widening alone stops working. Each wider NMOS adds its own gate to the node before it, and the best mix of widths left the pad-falling share at 1.36 us even with a fast XN. Body bias (attempt 4) raises the current per um2 of gate by about 12, which is what the sizing could not do.
 
-The delay row stays open until the XN edge is faster. Its best figure is 4.36 us at ss_cold (fall_n).
+The delay row stays open until the XN edge is faster. Its best figure is 4.32 us at ss_cold (fall_n).

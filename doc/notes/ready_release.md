@@ -18,7 +18,7 @@ The present version presets the latch instead of waiting. While CLAMP is high, a
 |---|---|---|
 | tt | 0.43 | 0 |
 | ss_cold | 2.19 | 0 |
-| ff_hot | 0.11 | 0 |
+| ff_hot | 0.13 | 0 |
 
 These are schematic figures from the enable testbench (`signoff sim signoff/houpad.toml enable --corner C`, one run a corner), with the body-biased header and driver. Before those changes ss_cold took 4.86 us, most of it spent charging VDDG through the header.
 
