@@ -1,10 +1,10 @@
 # Delay at ss_cold, driver side
 
-Symptom: the delay row (tpd_us at most 2 us at ss_cold) failed at 8.53 us, with the pad-falling edges worst (fall_p 7.9 us, fall_n 8.5 us) and VDDG sagging by 62 mV.
+The delay row (tpd_us at most 2 us at ss_cold) failed at 8.53 us, with the pad-falling edges worst (fall_p 7.9 us, fall_n 8.5 us) and VDDG sagging by 62 mV.
 
-Cause: two things on the driver side, and one outside it. The header gave only about 11 nA at ss_cold, so every rising node in the gated domain waited on it. Every falling node went through an NMOS that gives a tenth of the PMOS current per um, into the gates of the next NMOS. And XN itself rises at about 0.08 V/us at ss_cold, so the first stage sees a slow ramp on the pad-falling edge.
+There were two causes on the driver side and one outside it. The header gave only about 11 nA at ss_cold, so every rising node in the gated domain waited on it. Every falling node went through an NMOS that gives about a twentieth of the PMOS current per um, into the gates of the next NMOS. And XN itself rises at about 0.08 V/us at ss_cold, so the first stage sees a slow ramp on the pad-falling edge.
 
-Status: the driver and NOR gates now take 0.32 to 0.64 us from XN at VDD/2 to the outputs when XN has a 0.25 us edge. The row still fails at 4.32 us because of the XN ramp, which belongs to the Schmitt trigger. The macro-level figure is below 2 us only once XN reaches VDD/2 within about 0.5 us of the pad on both edges.
+The driver and NOR gates now take 0.32 to 0.64 us from XN at VDD/2 to the outputs when XN has a 0.25 us edge. The row still fails at 4.32 us because of the XN ramp, which belongs to the Schmitt trigger. The macro gets below 2 us once XN reaches VDD/2 within about 1 us of the pad with an edge of a few hundred ns, since the driver side then needs about 0.65 us.
 
 ## Attempts
 
