@@ -16,6 +16,6 @@ With 2/0.35 um devices on the other output as well, the worst ff_hot overlap was
 
 ## Function testbench at ff_hot
 
-The function testbench counts a sample with both outputs above VDD/2 as an error. It runs with a 20 ns step limit, and at ff_hot the whole output edge takes about 5 ns. A step that ends at 40.0992 us (and at 60.0992 us) crosses the rising pad edge, and ngspice accepts it, most likely because the default charge tolerance (chgtol, 1e-14 C) is larger than the whole charge on the output and driver nodes, so the truncation error check never cuts the step. The point at the end of that step is not a real state of the circuit. With the first sizes of the present stage it showed OUTP at 0.238 V and OUTN at 0.224 V, and the function run at ff_hot reported errors = 1 while the same netlist with a 2 ns step showed no more than 95 mV of overlap. The present sizes give 169 mV at that point (errors = 0), and the previous netlists gave 96 mV.
+The function testbench counts a sample with both outputs above VDD/2 as an error. It runs with a 20 ns step limit, and at ff_hot the whole output edge takes about 5 ns. A step that ends at 40.0992 us (and at 60.0992 us) crosses the rising pad edge, and ngspice accepts it because the default charge tolerance (chgtol, 1e-14 C) is larger than the whole charge on the output and driver nodes, so the truncation error check never cuts the step. With `.option chgtol=1e-17` added to the same deck, the overlap is 78 mV, as with a 2 ns step. The point at the end of that step is not a real state of the circuit. With the first sizes of the present stage it showed OUTP at 0.238 V and OUTN at 0.224 V, and the function run at ff_hot reported errors = 1 while the same netlist with a 2 ns step showed no more than 95 mV of overlap. The present sizes give 169 mV at that point (errors = 0), and the previous netlists gave 96 mV.
 
 This check therefore depends on where the step lands, and any change that moves the ff_hot edge by a few ns can make it pass or fail. We suggest the testbench set a smaller chgtol or step limit. The figures come from `signoff sim signoff/houpad.toml function --corner ff_hot` and a rerun of the same deck with the overlap printed.
