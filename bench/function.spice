@@ -17,6 +17,10 @@ con OUTN 0 10f
 
 xdut PAD REF EN OUTP OUTN VDD 0 houpad
 
+* The default chgtol exceeds the charge on the output nodes, so a long step could jump
+* across a whole ff_hot edge and land on a both-high point that the circuit never reaches.
+.option chgtol=1e-17
+
 .control
 let vhalf = vsup / 2
 tran 10n 80u 0 20n

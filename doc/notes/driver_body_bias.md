@@ -17,7 +17,14 @@ The forward-biased junctions of both wells draw current while enabled. The power
 
 About 0.8 nW of the rise at tt comes from the shorter READY PMOS (0.42/0.35 um on XN, DN and DP), which cut the load on those nodes. The row is 40 nW at tt, so this leaves plenty of room. There is no active power row at ff_hot.
 
-The p-well capacitance is an estimate (20 fF from VDDG to VDD in houpad_driver) until the block is drawn. Note that the kit's models were fitted with the body reverse biased, so the forward-bias figures are an extrapolation. The vertical NPN formed by the source, the p-well and the deep n-well is not in the models. It can only add current from VDD while enabled.
+The p-well capacitance is an estimate (20 fF from VDDG to VDD in houpad_driver) until the block is drawn. Note that the kit's models were fitted with the body reverse biased, so the forward-bias figures are an extrapolation. The vertical bipolars that the biased wells form are not part of the MOSFET models, so we bounded them with the kit's own bipolar models in a DC run (`.lib sky130.lib.spice` at each corner, base-emitter and collector voltage at the supply). The vertical NPN of the driver (n+ in the p-well, collector in the deep n-well at VDD) was taken as sky130_fd_pr__npn_05v5_W1p00L1p00 scaled to the 3.5 um2 of n+ in the p-well. The vertical PNP of the header (p+ in the ENB well, collector in the substrate) was taken as sky130_fd_pr__pnp_05v5_W0p68L0p68 scaled to the 11.6 um2 of p+ in the header well. Every junction was assumed fully forward biased, which overstates both.
+
+| Corner | NPN collector current | PNP emitter current | Added power |
+|---|---|---|---|
+| tt, 0.40 V, 27 C | 27 pA | 0.10 nA | 0.05 nW |
+| ff, 0.45 V, 70 C | 7.2 nA | 22 nA | 13 nW |
+
+Both are small beside the 40 nW row at tt and the 327 nW the macro already draws at ff_hot. With a supply below 0.5 V the two bipolars cannot hold each other on, so latch-up is not a concern.
 
 ## Sizes
 
