@@ -2,25 +2,31 @@
 .subckt houpad_schmitt PADI REF XN XP VDDG VDD VSS
 
 * input inverter, PADI to XN
-xpi XN PADI VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 ; 0.9 um2 for offset sigma, about 2 nA at mid-supply (tt)
-xni1 XN PADI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; three fingers balance xpi near VDD/2, L = 0.5 keeps the loop gain at ff_hot
-xni2 XN PADI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; as xni1
-xni3 XN PADI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; as xni1
+* The PMOS side is heavy on purpose. At ss_cold it centres the window on VDD/2 and is the only
+* pull-up of XN on a falling pad, so tt and ff_hot sit 25 to 55 mV above VDD/2 instead.
+xpi1 XN PADI VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 ; six fingers, about 18 nA at ss_cold, L = 1 for offset sigma
+xpi2 XN PADI VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 ; as xpi1
+xpi3 XN PADI VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 ; as xpi1
+xpi4 XN PADI VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 ; as xpi1
+xpi5 XN PADI VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 ; as xpi1
+xpi6 XN PADI VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 ; as xpi1
+xni1 XN PADI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=0.5075 as=1.015 pd=3.79 ps=7.58 ; L = 0.5 keeps the loop gain at ff_hot, drain shared with xni2 to halve its load on XN
+xni2 XN PADI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=0.5075 as=1.015 pd=3.79 ps=7.58 ; as xni1
 
 * reference inverter, REF to XP
-xpr XP REF VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 ; copy of xpi for layout symmetry
-xnr1 XP REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; copy of xni1
-xnr2 XP REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; as xnr1
-xnr3 XP REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; as xnr1
+xpr XP REF VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; a tenth of xnfp at ff, 0.38 V, 70 C, so XP holds low down to REF = 40 mV
+xnr XP REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, xpfp is several hundred times stronger at every corner
 
 * feedback into XN
-xpfn XN XP VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; sets the upper point, about 70 mV above REF at tt
-xnfn XN XP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; sets the lower point, short L halves the width spread over temperature
+xpfn XN XP VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; sets the upper point
+* A short NMOS is 2.3 times weaker against xpi at ss_cold than a 0.42/0.25 of the same
+* tt current and 1.2 times stronger at ff_hot. It fights the slow XN rise less and keeps
+* the window above 70 mV at ff, 0.38 V, 70 C.
+xnfn XN XP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sets the lower point
 
 * feedback into XP
-* Both devices are far stronger than the reference inverter, so XP swings rail to rail and
-* the latch holds at the skewed corners. The pad points then no longer follow REF.
-xpfp1 XP XN VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=0.5 ad=0.261 as=0.261 pd=2.38 ps=2.38 ; two L = 0.5 fingers beat xnr1 to xnr3 at VDD/2 at ss_cold, L = 0.35 leaks enough at ff_hot to lift XP
-xpfp2 XP XN VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=0.5 ad=0.261 as=0.261 pd=2.38 ps=2.38 ; as xpfp1
-xnfp XP XN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; holds XP near VSS against xpr at ff_hot, a weaker one lets XP rise and collapses the width
+* Both devices load XN, so they stay at minimum size. The reference inverter is smaller
+* still, which keeps XP at the rails without a large feedback inverter.
+xpfp XP XN VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; XP rises 1.4 us after the pad at ss_cold
+xnfp XP XN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; XP falls 2.3 us after the pad at ss_cold, ahead of the outputs
 .ends houpad_schmitt
