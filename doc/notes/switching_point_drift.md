@@ -33,4 +33,12 @@ The smallest drift comes from a minimum-width NMOS at L = 0.15 um. Its tt offset
 
 ## Choice
 
-None of the L = 0.15 um pairs survived the next step. In scratch sweeps of the whole Schmitt trigger, a comparator NMOS at L = 0.15 um loses its hysteresis at ff_hot, because its output resistance is too low for the loop gain of the cross-coupled pair (see the note on the short comparator NMOS). We moved the comparator NMOS to L = 0.5 um and use three 3.5/0.5 fingers against one 0.9/1 PMOS. The single-finger row of that pair drifts 38.1 mV, which is above the 30 mV that the hold margin was budgeted for. The three-finger version was not run through this deck.
+None of the L = 0.15 um pairs survived the next step. In scratch sweeps of the whole Schmitt trigger, a comparator NMOS at L = 0.15 um loses its hysteresis at ff_hot, because its output resistance is too low for the loop gain of the cross-coupled pair (see the note on the short comparator NMOS). The comparator NMOS therefore stays at L = 0.5 um.
+
+The first cut used three 3.5/0.5 fingers against one 0.9/1 PMOS, balanced near tt. Its single-finger row drifts 38.1 mV, and at ss_cold the window sat about 50 mV below VDD/2. The input inverter is now six 0.9/1 PMOS against two 3.5/0.5 NMOS, which centres the window at ss_cold, where the falling-pad edge is slowest (see the note on the slow falling edge). The drift is unchanged, so tt and ff_hot now sit above VDD/2. This pair was placed from the hysteresis bench rather than from this deck. The window centres at the nine points of each corner, from `signoff sim signoff/houpad.toml hysteresis --corner CORNER --samples 0 --at vdd=0.38,0.40,0.45 --at temp=0,27,70` (schematic), are:
+
+| Corner | Centre minus VDD/2 (mV) |
+|---|---|
+| ss_cold | -31.3 to 4.1 |
+| tt | 6.1 to 37.1 |
+| ff_hot | 28.3 to 53.3 |
