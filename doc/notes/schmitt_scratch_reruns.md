@@ -6,7 +6,7 @@ To see why a ref_hold sample failed, we re-ran the deck that signoff had written
 
 ## Cause
 
-The scratch folder had no .spiceinit, so ngspice ran without `set ngbehavior=hsa`. That setting changes how the kit's mismatch parameters are read, so the same seed gives a different sample. The nominal decks are affected less, but we did not check by how much.
+The scratch folder had no .spiceinit, so ngspice ran without `set ngbehavior=hsa`, and the same seed then gave a different mismatch draw. We did not trace which part of the kit the setting affects, nor how much it moves the nominal decks.
 
 ## Fix
 
