@@ -4,7 +4,7 @@
 
 With the first-cut Schmitt trigger (one 0.9/1 input PMOS against three 3.5/0.5 NMOS), the falling-pad delay at ss_cold was 7.9 us on OUTP and 8.5 us on OUTN, against 3.0 and 2.2 us for the rising pad. The in-band testbench at ss_cold gave 6 errors, while tt and ff_hot gave none. Both figures are schematic results of `signoff sim signoff/houpad.toml delay --corner ss_cold` and `signoff sim signoff/houpad.toml inband --corner ss_cold`.
 
-A scratch deck with the in-band stimulus, probing v(xdut.xcore.xn) and v(xdut.xcore.xp), shows what goes wrong. After the pad falls at 40 us, XN only reaches 0.125 V by 42 us and 0.142 V by 43 us, while XP stays above 0.365 V. The pad is back at VDD/2 from 42.2 us, and XN then sinks back to 0.107 V at 45 us and to 1 mV at 59 us. The outputs never take the new state, so every later check fails. The rising edge of the same run is fine, because XN falls through the large input NMOS in 0.2 us.
+A scratch deck with the in-band stimulus, probing v(xdut.xcore.xn) and v(xdut.xcore.xp), shows what goes wrong. After the pad falls at 40 us, XN only reaches 0.126 V by 42 us and 0.143 V by 43 us, while XP stays above 0.365 V. The pad is back at VDD/2 from 42.2 us, and XN then sinks back to 0.110 V at 45 us and to 1 mV at 59 us. The outputs never take the new state, so every later check fails. The rising edge of the same run is fine, because XN falls through the large input NMOS in 0.2 us.
 
 ## Cause
 
@@ -36,11 +36,11 @@ The timing below comes from the same scratch probe deck with the delay stimulus 
 | Figure (ss_cold) | First cut | Now |
 |---|---|---|
 | XN, rising pad (us) | 0.19 | 0.21 |
-| XP, rising pad (us) | 1.01 | 1.41 |
-| OUTP, rising pad (us) | 3.04 | 2.65 |
-| XN, falling pad (us) | 3.21 | 0.63 |
-| XP, falling pad (us) | 5.81 | 2.34 |
-| OUTP, falling pad (us) | 7.96 | 3.43 |
+| XP, rising pad (us) | 1.00 | 1.41 |
+| OUTP, rising pad (us) | 3.02 | 2.65 |
+| XN, falling pad (us) | 3.19 | 0.63 |
+| XP, falling pad (us) | 5.77 | 2.34 |
+| OUTP, falling pad (us) | 7.91 | 3.43 |
 | tpd_us, worst of four | 8.53 | 4.05 |
 | vddg_droop_mv | 61.8 | 47.3 |
 | in-band errors | 6 | 0 |

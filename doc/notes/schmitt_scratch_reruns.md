@@ -6,7 +6,7 @@ To see why a ref_hold sample failed, we re-ran the deck that signoff had written
 
 ## Cause
 
-The scratch folder had no .spiceinit, so ngspice ran without `set ngbehavior=hsa`, and the same seed then gave a different mismatch draw. We did not trace which part of the kit the setting affects, nor how much it moves the nominal decks.
+The scratch folder had no .spiceinit, so ngspice ran without `set ngbehavior=hsa`, and the same seed then gave a different mismatch draw. We did not trace which part of the kit the setting affects. It moves nominal figures too, though less. A single 1/1 LVT PMOS at ss_cold carries 3.64 nA at full drive with the setting and 3.42 nA without it.
 
 ## Fix
 
