@@ -4,12 +4,12 @@
 * input inverter, PADI to XN
 * The PMOS side is heavy on purpose. At ss_cold it centres the window on VDD/2 and is the only
 * pull-up of XN on a falling pad. The centre then sits 24 mV above VDD/2 at tt and 31 mV at ff_hot.
-xpi1 XN PADI VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 ; six fingers, about 18 nA at ss_cold, L = 1 for offset sigma
-xpi2 XN PADI VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 ; as xpi1
-xpi3 XN PADI VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 ; as xpi1
-xpi4 XN PADI VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 ; as xpi1
-xpi5 XN PADI VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 ; as xpi1
-xpi6 XN PADI VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 ; as xpi1
+xpi1 XN PADI VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1 ad=0.1305 as=0.261 pd=1.19 ps=2.38 ; six fingers, about 18 nA at ss_cold, L = 1 for offset sigma, drains shared in pairs
+xpi2 XN PADI VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1 ad=0.1305 as=0.261 pd=1.19 ps=2.38 ; as xpi1
+xpi3 XN PADI VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1 ad=0.1305 as=0.261 pd=1.19 ps=2.38 ; as xpi1
+xpi4 XN PADI VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1 ad=0.1305 as=0.261 pd=1.19 ps=2.38 ; as xpi1
+xpi5 XN PADI VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1 ad=0.1305 as=0.261 pd=1.19 ps=2.38 ; as xpi1
+xpi6 XN PADI VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1 ad=0.1305 as=0.261 pd=1.19 ps=2.38 ; as xpi1
 xni1 XN PADI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=0.5075 as=1.015 pd=3.79 ps=7.58 ; L = 0.5 keeps the loop gain at ff_hot, drain shared with xni2 to halve its load on XN
 xni2 XN PADI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=0.5075 as=1.015 pd=3.79 ps=7.58 ; as xni1
 

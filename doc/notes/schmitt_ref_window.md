@@ -24,6 +24,8 @@ The present netlist keeps the XP side lower still (a 0.42/2 reference PMOS again
 
 ## Output overlap
 
-The row still misses at ff_hot. With the same command on the present netlist, all 20 samples pass at ss_cold and 18 of 20 at ff_hot (samples 10007 and 10010 fail). The mismatch_yield run at ss_cold also covers ss, 0.38 V, 70 C with 100 samples, and all of them pass. Every failure is again the both-high flag. The nominal ff, 0.38 V, 70 C run shows the cause. Re-run with a 20 ns maximum step, OUTN is still at 191.8 mV when OUTP passes 280 mV, against a flag level of 190 mV. Each NOR output starts to rise once the other has fallen to about half supply, so at ff_hot the crossing lands within a few millivolts of the flag level, and small changes anywhere in the macro move it across. At the 27 hysteresis points, the first cut had two ff_hot points with the flag set and the present netlist has three. In the offset_sigma run at tt, 4 of the 100 samples set it too, and 6 of 100 at tt, 0.38 V, 70 C.
+The row still misses at ff_hot. With the same command on the present netlist, all 20 samples pass at ss_cold and 16 of 20 at ff_hot (samples 10002, 10010, 10012 and 10014 fail). The mismatch_yield run at ss_cold also covers ss, 0.38 V, 70 C with 100 samples, and all of them pass. Every failure is again the both-high flag. Sample 10002, re-run with a 20 ns maximum step, shows how large the overlap is. The lower of the two outputs peaks at 268 mV, against a flag level of 190 mV.
 
-This is a margin of the output NOR gates, not of the Schmitt trigger. The crossing needs to sit clearly below VDD/2, for example with a weaker cross-coupled PMOS in each NOR pull-up stack or a larger lead of DN over DP.
+Each NOR output starts to rise once the other has fallen to about half supply, and at ff_hot the crossing lands near the flag level, so small changes anywhere in the macro move samples across it. The count moves from run to run. Over 100 samples at ff, 0.38 V, 70 C with seed 3, the present netlist fails 13 and a version with a 1/0.5 feedback NMOS into XP fails 10. In the offset_sigma run at tt, 2 of the 100 samples set the flag, and 9 of 100 at tt, 0.38 V, 70 C. The first cut set it at two of the 27 nominal hysteresis points, and the present netlist at none.
+
+This is a margin of the output NOR gates, not of the Schmitt trigger. As a check, a scratch copy with the two cross-coupled PMOS (xpp3, xpn3) at 1/1 instead of 1/0.35 passes all 100 samples at ff, 0.38 V, 70 C with seed 3, but its delay at ss_cold rises from 3.97 to 5.43 us. The NOR gates need a crossing that stays clearly below VDD/2 at ff_hot without slowing the ss_cold edge.
