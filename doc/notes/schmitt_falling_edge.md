@@ -23,7 +23,7 @@ The input inverter is now PMOS-heavy, which puts the ss_cold hysteresis window a
 
 | Device | First cut | Now | Reason |
 |---|---|---|---|
-| xpi | 1 x 0.9/1 | 6 x 0.9/1 | pull-up of XN, 5.4 um2 also lowers the offset sigma |
+| xpi | 1 x 0.9/1 | 6 x 0.9/1, drains shared in pairs | pull-up of XN, 5.4 um2 also lowers the offset sigma |
 | xni | 3 x 3.5/0.5 | 2 x 3.5/0.5, shared drain | less drain on XN |
 | xnfn | 0.42/0.25 | 2/0.15 | weaker at ss_cold, stronger at ff_hot for the same tt current |
 | xpfp, xnfp | 2 x 0.9/0.5, 3.5/0.5 | 0.42/0.5, 0.42/0.5 | about 8 fF less on XN |
@@ -35,14 +35,14 @@ The timing below comes from the same scratch probe deck with the delay stimulus 
 
 | Figure (ss_cold) | First cut | Now |
 |---|---|---|
-| XN, rising pad (us) | 0.19 | 0.21 |
-| XP, rising pad (us) | 1.00 | 1.41 |
-| OUTP, rising pad (us) | 3.02 | 2.65 |
-| XN, falling pad (us) | 3.19 | 0.63 |
-| XP, falling pad (us) | 5.77 | 2.34 |
-| OUTP, falling pad (us) | 7.91 | 3.43 |
-| tpd_us, worst of four | 8.53 | 4.05 |
-| vddg_droop_mv | 61.8 | 47.3 |
+| XN, rising pad (us) | 0.19 | 0.20 |
+| XP, rising pad (us) | 1.00 | 1.39 |
+| OUTP, rising pad (us) | 3.02 | 2.64 |
+| XN, falling pad (us) | 3.19 | 0.59 |
+| XP, falling pad (us) | 5.77 | 2.27 |
+| OUTP, falling pad (us) | 7.91 | 3.35 |
+| tpd_us, worst of four | 8.53 | 3.97 |
+| vddg_droop_mv | 61.8 | 47.4 |
 | in-band errors | 6 | 0 |
 
 XP now settles ahead of the outputs on both edges. In a scratch copy of the in-band deck at ss_cold, the pad can return to VDD/2 1.5 us after each edge and the outputs still hold. At 1.2 us they do not.
@@ -51,12 +51,13 @@ The price is a window that sits above VDD/2 at tt and ff_hot, by 24 mV at tt, 0.
 
 ## Delay row
 
-The delay row stays out of reach, and most of what is left is outside the Schmitt trigger. On the rising pad XN falls 0.21 us after the pad, yet OUTP follows 2.65 us after it. On the falling pad XN reaches 0.3 V about 1.2 us after the pad, DN then takes another 0.8 us to fall through the driver NMOS, and the NOR gates take 1.4 to 2.0 us. These are the attempts, each run as `signoff sim signoff/houpad.toml delay --corner ss_cold` on a scratch copy of the tree with the sizes given (schematic).
+The delay row stays out of reach, and most of what is left is outside the Schmitt trigger. On the rising pad XN falls 0.20 us after the pad, yet OUTP follows 2.64 us after it. On the falling pad XN reaches 0.3 V 1.1 us after the pad, DN then takes another 0.8 us to fall through the driver NMOS, and the NOR gates take 1.4 to 2.0 us. These are the attempts, each run as `signoff sim signoff/houpad.toml delay --corner ss_cold` on a scratch copy of the tree with the sizes given (schematic).
 
 | Attempt | tpd_us at ss_cold | Kept |
 |---|---|---|
 | Comparator and feedback scaled together by 2, 3 and 4, XP side cut to 0.42/0.5 and 1/0.5 | 6.50, 6.34, 6.83 | no, in-band still 6 errors |
-| PMOS-heavy input, 2/0.15 xnfn, minimum XP side (this netlist) | 4.05 | yes |
+| PMOS-heavy input, 2/0.15 xnfn, minimum XP side | 4.05 | yes |
+| As above with the input PMOS drains shared in pairs (this netlist) | 3.97 | yes |
 | As above with xnfn as six or seven 0.42/0.15 fingers | 3.86, 3.92 | no, width at ss, 0.38 V, 70 C drops to 55.5 and 60.7 mV |
 | Eight input PMOS fingers, 1/0.5 xnfp | 3.99 | no, lower point within 13 mV of VDD/2 at ff_hot |
 | Input PMOS source on VDD instead of VDDG, earlier variant with four 0.9/1 PMOS | 4.22 | no, power-down current 419 nA at ff_hot |

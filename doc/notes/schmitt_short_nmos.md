@@ -12,4 +12,4 @@ The pair only regenerates when the feedback transconductance times the output re
 
 The comparator NMOS now uses L = 0.5 um (three 3.5/0.5 fingers). The ff_hot width at 0.45 V went from under 5 mV to about 116 mV, at the cost of a larger switching-point drift than the best L = 0.15 um pairs.
 
-The lower-point feedback NMOS (xnfn) is now a 2/0.15 on purpose, because its weak drive at ss_cold helps the falling-pad edge. It is a small device beside the comparator, and the loop gain holds. The narrowest of the 27 hysteresis points is 72.8 mV at ff_hot, 0.38 V, 70 C, and the width at ff_hot, 0.45 V, 70 C is 129.4 mV (`signoff sim signoff/houpad.toml hysteresis --corner ff_hot --samples 0 --at vdd=0.38,0.40,0.45 --at temp=0,27,70`, schematic).
+The lower-point feedback NMOS (xnfn) is now a 2/0.15 on purpose, because its weak drive at ss_cold helps the falling-pad edge. It is a small device beside the comparator, and the loop gain holds. The narrowest of the 27 hysteresis points is 72.8 mV at ff_hot, 0.38 V, 70 C, and the width at ff_hot, 0.45 V, 70 C is 129.6 mV (`signoff sim signoff/houpad.toml hysteresis --corner ff_hot --samples 0 --at vdd=0.38,0.40,0.45 --at temp=0,27,70`, schematic).

@@ -39,6 +39,6 @@ The first cut used three 3.5/0.5 fingers against one 0.9/1 PMOS, balanced near t
 
 | Corner | Centre minus VDD/2 (mV) |
 |---|---|
-| ss_cold | -31.3 to 4.1 |
-| tt | 6.1 to 37.1 |
+| ss_cold | -31.5 to 3.9 |
+| tt | 6.3 to 37.1 |
 | ff_hot | 28.3 to 53.3 |
