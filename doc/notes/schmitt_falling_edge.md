@@ -25,11 +25,11 @@ The input inverter is now PMOS-heavy, which puts the ss_cold hysteresis window a
 |---|---|---|---|
 | xpi | 1 x 0.9/1 | 6 x 0.9/1, drains shared in pairs | pull-up of XN, 5.4 um2 also lowers the offset sigma |
 | xni | 3 x 3.5/0.5 | 2 x 3.5/0.5, shared drain | less drain on XN |
-| xnfn | 0.42/0.25 | 2/0.15 | weaker at ss_cold, stronger at ff_hot for the same tt current |
+| xnfn | 0.42/0.25 | 2/0.15 | against xpi, 2.5 times weaker at ss_cold and 1.3 times at ff, 0.38 V, 70 C |
 | xpfp, xnfp | 2 x 0.9/0.5, 3.5/0.5 | 0.42/0.5, 0.42/0.5 | about 8 fF less on XN |
 | xpr, xnr | 0.9/1, 3 x 3.5/0.5 | 0.42/2, 0.42/0.5 | kept far below the XP feedback |
 
-The short feedback NMOS is the main gain after the PMOS. Measured at full gate drive, a 2/0.15 carries 1.5 nA at ss_cold and 280 nA at ff, 0.38 V, 70 C, where four 0.42/0.25 carry 2.6 and 240 nA. It takes less from the slow XN rise and still sets a window of 73 mV at the narrowest hysteresis point.
+The short feedback NMOS is the main gain after the PMOS. Measured at full gate drive, a 2/0.15 carries 1.5 nA at ss_cold and 280 nA at ff, 0.38 V, 70 C, where four 0.42/0.25 (the first-cut device scaled with the input PMOS) carry 2.6 and 240 nA. It takes less from the slow XN rise and still sets a window of 73 mV at the narrowest hysteresis point.
 
 The timing below comes from the same scratch probe deck with the delay stimulus at ss_cold, measured from the pad at VDD/2 to each node at VDD/2. Delay and in-band errors are from the commands above, schematic.
 
