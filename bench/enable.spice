@@ -17,7 +17,8 @@ con OUTN 0 10f
 xdut PAD REF EN OUTP OUTN VDD 0 houpad
 
 * The default chgtol exceeds the charge on the output nodes, so a long step could jump
-* across a whole ff_hot edge and land on a both-high point that the circuit never reaches.
+* across a whole ff_hot edge and leave a both-high point or a false toggle that the circuit
+* never shows.
 .option chgtol=1e-17
 
 .control
@@ -40,8 +41,9 @@ let settled = (settle_hi + settle_lo + abs(settle_hi - settle_lo)) / 2
 let settle_high_us = 1e6 * (settled - en_mid + stuck * tend)
 let above_p = v(outp) gt vhalf
 let above_n = v(outn) gt vlow
-let rises_p = mean(above_p[1,last] gt above_p[0,last - 1]) * last
-let rises_n = mean(above_n[1,last] gt above_n[0,last - 1]) * last
+* A count taken as mean times length can land just off a whole number, so it is rounded.
+let rises_p = floor(mean(above_p[1,last] gt above_p[0,last - 1]) * last + 0.5)
+let rises_n = floor(mean(above_n[1,last] gt above_n[0,last - 1]) * last + 0.5)
 let glitches_high = rises_n + (rises_p gt 1) * (rises_p - 1)
 set settle_high_us = $&settle_high_us
 set glitches_high = $&glitches_high
@@ -59,8 +61,8 @@ let settled = (settle_hi + settle_lo + abs(settle_hi - settle_lo)) / 2
 let settle_low_us = 1e6 * (settled - en_mid + stuck * tend)
 let above_n = v(outn) gt vhalf
 let above_p = v(outp) gt vlow
-let rises_n = mean(above_n[1,last] gt above_n[0,last - 1]) * last
-let rises_p = mean(above_p[1,last] gt above_p[0,last - 1]) * last
+let rises_n = floor(mean(above_n[1,last] gt above_n[0,last - 1]) * last + 0.5)
+let rises_p = floor(mean(above_p[1,last] gt above_p[0,last - 1]) * last + 0.5)
 let glitches_low = rises_p + (rises_n gt 1) * (rises_n - 1)
 
 let settle_us = ($settle_high_us + settle_low_us + abs($settle_high_us - settle_low_us)) / 2

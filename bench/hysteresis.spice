@@ -16,6 +16,11 @@ con OUTN 0 10f
 
 xdut PAD REF EN OUTP OUTN VDD 0 houpad
 
+* The default chgtol exceeds the charge on the output nodes, so a long step could jump
+* across a whole ff_hot edge and leave a both-high point or a false toggle that the circuit
+* never shows.
+.option chgtol=1e-17
+
 .control
 * a latch that never switches leaves these presets in place
 let utp = -1
@@ -32,11 +37,12 @@ let last = length(time) - 1
 let highp = v(outp) gt vhalf
 let highn = v(outn) gt vhalf
 let rising = time[1,last] lt 1.03m
-let rises_p = mean((highp[1,last] gt highp[0,last - 1]) * rising) * last
-let falls_p = mean((highp[1,last] lt highp[0,last - 1]) * (1 - rising)) * last
-let falls_n = mean((highn[1,last] lt highn[0,last - 1]) * rising) * last
-let rises_n = mean((highn[1,last] gt highn[0,last - 1]) * (1 - rising)) * last
-let toggles = mean(abs(highp[1,last] - highp[0,last - 1]) + abs(highn[1,last] - highn[0,last - 1])) * last
+* A count taken as mean times length can land just off a whole number, so it is rounded.
+let rises_p = floor(mean((highp[1,last] gt highp[0,last - 1]) * rising) * last + 0.5)
+let falls_p = floor(mean((highp[1,last] lt highp[0,last - 1]) * (1 - rising)) * last + 0.5)
+let falls_n = floor(mean((highn[1,last] lt highn[0,last - 1]) * rising) * last + 0.5)
+let rises_n = floor(mean((highn[1,last] gt highn[0,last - 1]) * (1 - rising)) * last + 0.5)
+let toggles = floor(mean(abs(highp[1,last] - highp[0,last - 1]) + abs(highn[1,last] - highn[0,last - 1])) * last + 0.5)
 let both = vecmax(highp * highn)
 let single = (rises_p eq 1) * (falls_p eq 1) * (rises_n eq 1) * (falls_n eq 1) * (toggles eq 4)
 let switched = (utp gt 0) * (ltp gt 0)

@@ -17,6 +17,11 @@ con OUTN 0 10f
 
 xdut PAD REF EN OUTP OUTN VDD 0 houpad
 
+* The default chgtol exceeds the charge on the output nodes, so a long step could jump
+* across a whole ff_hot edge and leave a both-high point or a false toggle that the circuit
+* never shows.
+.option chgtol=1e-17
+
 .control
 let vhalf = vsup / 2
 tran 10n 60u 0 20n
@@ -41,8 +46,9 @@ let late = time gt 10u
 let above_p = (v(outp) gt vhalf)
 let above_n = (v(outn) gt vhalf)
 let last = length(above_p) - 1
-let toggles_p = mean(abs(above_p[1,last] - above_p[0,last - 1]) * late[1,last]) * last
-let toggles_n = mean(abs(above_n[1,last] - above_n[0,last - 1]) * late[1,last]) * last
+* A count taken as mean times length can land just off a whole number, so it is rounded.
+let toggles_p = floor(mean(abs(above_p[1,last] - above_p[0,last - 1]) * late[1,last]) * last + 0.5)
+let toggles_n = floor(mean(abs(above_n[1,last] - above_n[0,last - 1]) * late[1,last]) * last + 0.5)
 let errors = errors + abs(toggles_p - 2) + abs(toggles_n - 2)
 echo "toggles_p = $&toggles_p"
 echo "toggles_n = $&toggles_n"

@@ -16,6 +16,11 @@ con OUTN 0 10f
 
 xdut PAD REF EN OUTP OUTN VDD 0 houpad
 
+* The default chgtol exceeds the charge on the output nodes, so a long step could jump
+* across a whole ff_hot edge and leave a both-high point or a false toggle that the circuit
+* never shows.
+.option chgtol=1e-17
+
 .control
 let vhalf = vsup / 2
 set worst = 0

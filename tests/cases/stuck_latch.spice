@@ -22,7 +22,7 @@ xhold_xp_n XP XN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 
 xheader ENB VDDG VDD houpad_header
 xschmitt PADI REF XN XP VDDG VDD VSS stuck_schmitt
 xdriver XN DN DP VDDG VDD VSS houpad_driver
-xready XN DP DN READY VDDG VDD VSS houpad_ready
+xready PADI XN DP DN CLAMP READY VDDG VDD VSS houpad_ready
 xiso EN READY DP DN OUTP OUTN ENB CLAMP VDDG VDD VSS houpad_iso
 .ends houpad_core
 
