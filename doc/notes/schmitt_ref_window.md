@@ -22,10 +22,10 @@ The first cut already had its own, much lower ratio on the XP side, so its windo
 
 The present netlist keeps the XP side lower still (a 0.42/2 reference PMOS against a 0.42/0.5 feedback NMOS), mainly to take load off XN (see the note on the slow falling edge). The window now reaches 37 mV at ff, 0.38 V, 70 C and covers the whole supply elsewhere.
 
-## Output overlap
+## Output overlap and the remaining failures
 
-The row still misses at ff_hot. With the same command on the present netlist, all 20 samples pass at ss_cold and 16 of 20 at ff_hot (samples 10002, 10010, 10012 and 10014 fail). The mismatch_yield run at ss_cold also covers ss, 0.38 V, 70 C with 100 samples, and all of them pass. Every failure is again the both-high flag. Sample 10002, re-run with a 20 ns maximum step, shows how large the overlap is. The lower of the two outputs peaks at 268 mV, against a flag level of 190 mV.
+With the first-cut driver and isolation, the same command passed all 20 samples at ss_cold and 16 of 20 at ff_hot, and every failure was the both-high flag. Sample 10002, re-run with a 20 ns maximum step, showed the lower output peaking at 268 mV against a flag level of 190 mV, because each NOR output started to rise once the other had fallen to about half supply.
 
-Each NOR output starts to rise once the other has fallen to about half supply, and at ff_hot the crossing lands near the flag level, so small changes anywhere in the macro move samples across it. The count moves from run to run. Over 100 samples at ff, 0.38 V, 70 C with seed 3, the present netlist fails 13 and a version with a 1/0.5 feedback NMOS into XP fails 10. In the offset_sigma run at tt, 2 of the 100 samples set the flag, and 9 of 100 at tt, 0.38 V, 70 C. The first cut set it at two of the 27 nominal hysteresis points, and the present netlist at none.
+Three later changes removed these failures. The driver and NOR gates were rebuilt (see the note on driver body bias). The hysteresis testbench now runs with a small charge tolerance and rounds its edge counts, because a long step at an ff_hot edge left false toggles and a count of 0.9999999999999999 failed its test for exactly one (see the note on testbench counts). READY's PMOS went to L = 0.5, because at ff, 0.38 V, 70 C it could come up unset with EN high from the start, and the outputs then stayed clamped until the first pad edge (see the note on READY release).
 
-This is a margin of the output NOR gates, not of the Schmitt trigger. As a check, a scratch copy with the two cross-coupled PMOS (xpp3, xpn3) at 1/1 instead of 1/0.35 passes all 100 samples at ff, 0.38 V, 70 C with seed 3, but its delay at ss_cold rises from 3.97 to 5.43 us. The NOR gates need a crossing that stays clearly below VDD/2 at ff_hot without slowing the ss_cold edge.
+After all three, `signoff sim signoff/houpad.toml hysteresis --corner ff_hot --samples 100 --seed 3 --at vdd=0.38 --at temp=70` passes all 100 samples (schematic), where the earlier netlists failed 13.
