@@ -48,6 +48,7 @@ The last column says which test or run covers the finding. "Now" means it runs i
      - blocker
      - NOR pull-ups hang from VDDG with an always-on NMOS clamp, so the header is the only PMOS
        standing off in power-down. The header is sized from a measured Ion over Ioff table.
+       Its n-well later moved to ENB, which forward-biases it only while enabled.
      - Now: ``powerdown_current``, ``delay.vddg_droop_mv``, no extra toggles in ``function``.
        Characterisation run ``make char-header``, outside CI.
    * - R5
@@ -94,8 +95,12 @@ The last column says which test or run covers the finding. "Now" means it runs i
        feedback still holds the old state at full strength and the outputs fall back, so a
        ringing edge chatters. The slow ramps and rail-to-rail testbenches cannot see it.
      - major
-     - Open. The outputs at ss_cold are still slower than 2 us, so the case cannot pass before the delay does. The fix is to size the reference inverter and the XP-side feedback so that XP settles within the output delay.
-     - Now: ``inband`` testbench, project row ``inband_hold`` (every corner), listed as open.
+     - Fixed at the XN edge. The XP-side feedback NMOS barely conducts at ss_cold until XN is
+       near 0.3 V, so XP cannot latch before XN has finished its swing, whatever the XP sizes.
+       A heavier input PMOS, a short feedback NMOS into XN, a lighter XP side and the
+       body-biased header and driver now bring XP through mid-supply 0.68 and 1.36 us after
+       the pad at ss_cold (delay testbench with XP probed, schematic).
+     - Now: ``inband`` testbench, project row ``inband_hold`` (every corner, met).
    * - S2
      - The feedback overpowers the reference inverter only while REF is inside a window as wide
        as the pad's own hysteresis. With one comparator-to-feedback ratio on both sides, the
@@ -103,5 +108,23 @@ The last column says which test or run covers the finding. "Now" means it runs i
        at ff, 0.38 V, 70 C, where the window is narrowest, and mismatch was run only at ss_cold
        and tt.
      - major
-     - Open. The whole run shows 3 of 20 samples losing a latch state at ff, 0.38 V, 70 C. The fix is a lower comparator-to-feedback ratio on the two inverters driving XP than on XN.
-     - Now: project row ``ref_hold``, 20 mismatch samples at ss_cold and ff_hot, both at 0.38 V and 70 C, listed as open.
+     - Already handled. The first cut gave the XP side its own, much lower ratio, and a REF sweep
+       showed its hold window more than 120 mV from VDD/2. The ``ref_hold`` failures came from
+       the first-cut output NOR overlap, from false toggles and an unrounded edge count in the
+       testbench, and from READY coming up unset at ff, 0.38 V, 70 C. All three are fixed and
+       100 of 100 samples hold there (seed 3). The low XP-side ratio leaves the centre to the
+       input inverter, so REF no longer sets it.
+     - Now: project rows ``ref_hold`` (20 samples at ss_cold and ff_hot, 0.38 V, 70 C, met) and
+       ``function_low_hot`` (met).
+
+Later changes
+-------------
+
+Two changes came after both readings and have not been through such a review. The header's
+n-well is tied to ENB and the driver NMOS and NOR pull-downs sit in a p-well tied to VDDG, so
+both are forward biased while the stage is enabled and return to zero bias in power-down. The
+kit's MOSFET models were fitted with reverse body bias, so these figures are an extrapolation,
+and the vertical bipolars of the two wells were bounded with the kit's bipolar models (see the
+note on driver body bias). The second made the reference inverter far weaker than the XP-side feedback,
+so the centre of the window is set by the input inverter alone and sits up to 55 mV above REF
+at ff, 0.38 V, 70 C, where the project row ``inband_low_hot`` is open.

@@ -1,8 +1,8 @@
 # HOUPAD
 
-HOUPAD is a hard input-pad macro for SKY130 implantable chips. It brings a 0.4 V wake or data line from a bond pad into the always-on domain. The pad passes through a dual-diode ESD network with a poly series resistor, then into a fully differential Schmitt trigger built only from CMOS inverters, whose hysteresis is centred on the REF pin. Both output polarities leave the macro through NOR gates that hold them low while the stage is powered down by its PMOS header. It runs from 0.38 to 0.45 V over 0 to 70 C.
+HOUPAD is a hard input-pad macro for SKY130 implantable chips. It brings a 0.4 V wake or data line from a bond pad into the always-on domain. The pad passes through a dual-diode ESD network with a poly series resistor, then into a fully differential Schmitt trigger built only from CMOS inverters, whose hysteresis is meant to be centred on the REF pin. Both output polarities leave the macro through NOR gates that hold them low while the stage is powered down by its PMOS header. It runs from 0.38 to 0.45 V over 0 to 70 C.
 
-The Schmitt trigger follows the pseudo-differential inverter circuit of Bastan, Fazel, Nejati and Amiri ("0.4-V Ultra-low-voltage Pseudo-differential CMOS Schmitt Trigger Based on Digital Inverter", sections 2 and 3). An input inverter drives XN from the pad and a reference inverter drives XP from REF, and a cross-coupled inverter pair across XN and XP adds the positive feedback. Both outputs are taken from XN, because XP moves slowly at the slow corner.
+The Schmitt trigger follows the pseudo-differential inverter circuit of Bastan, Fazel, Nejati and Amiri ("0.4-V Ultra-low-voltage Pseudo-differential CMOS Schmitt Trigger Based on Digital Inverter", sections 2 and 3). An input inverter drives XN from the pad and a reference inverter drives XP from REF, and a cross-coupled inverter pair across XN and XP adds the positive feedback. Both outputs are taken from XN, because XP moves slowly at the slow corner. In the present sizing the reference inverter is far weaker than the feedback into XP, so XP swings from rail to rail and the input inverter alone sets the centre. It sits 25 mV above REF at tt and 55 mV above it at ff, 0.38 V, 70 C, which is still open (see the note on the hysteresis centre at fast, low supply and hot).
 
 ## Block diagram
 
@@ -21,13 +21,15 @@ The Schmitt trigger follows the pseudo-differential inverter circuit of Bastan, 
  EN ----------------------------------------------------------------+
 ```
 
+READY (not drawn) watches XN, DN and DP and releases CLAMP once VDDG is up and the three show a valid state. While the outputs are clamped it also presets XN from PADI, so the latch powers up in the pad's state. The header and the driver NMOS sit in wells that are forward biased only while the stage is enabled.
+
 | Block | File | Role |
 |---|---|---|
 | houpad_esd | netlist/houpad_esd.spice | primary diodes to VDD and VSS, res_high_po series resistor, secondary diodes at PADI |
 | houpad_schmitt | netlist/houpad_schmitt.spice | input and reference inverters, cross-coupled pair |
-| houpad_driver | netlist/houpad_driver.spice | DN = not XN, DP = XN |
+| houpad_driver | netlist/houpad_driver.spice | DN = not XN, DP = XN, NMOS in a p-well tied to VDDG for forward body bias while enabled |
 | houpad_ready | netlist/houpad_ready.spice | READY, released once VDDG is up and DN and DP show a valid level; presets XN from PADI while the outputs are clamped |
-| houpad_header | netlist/houpad_header.spice | PMOS power-down header, VDD to VDDG |
+| houpad_header | netlist/houpad_header.spice | PMOS power-down header, VDD to VDDG, in an n-well tied to ENB so that it is forward biased only while enabled |
 | houpad_iso | netlist/houpad_iso.spice | ENB, CLAMP and the two isolating NOR gates |
 | houpad_core | netlist/houpad_core.spice | every block but the ESD, the part that will be drawn |
 | houpad | netlist/houpad.spice | ESD and core, the top level that every testbench instantiates |
@@ -44,26 +46,28 @@ The Schmitt trigger follows the pseudo-differential inverter circuit of Bastan, 
 
 ## Results
 
-The figures below come from the whole sign-off run (`signoff run signoff/houpad.toml`) on the schematic netlists, with estimated wire loads on the core and no extracted layout yet. A row that the specification sets at one corner has a figure at that corner only. Hysteresis widths span the nine supply and temperature points of each corner, and ref_hold counts the mismatch samples (at 0.38 V and 70 C) that keep both latch states.
+The figures below come from the whole sign-off run (`signoff run signoff/houpad.toml`) on the schematic netlists, with estimated wire loads on the core and no extracted layout yet. A row that the specification sets at one corner has a figure at that corner only. Hysteresis widths span the nine supply and temperature points of each corner, and ref_hold counts the mismatch samples (at 0.38 V and 70 C) that keep both latch states. The two rows ending in low_hot are the project's own and run at ff, 0.38 V, 70 C.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | function_typ | max 0 | 0 |  |  | met |
-| function | max 0 | 0 | 6 | 0 | open |
-| hysteresis_width | 50 to 250 mV | 88.7 to 229 | 89.3 to 218 | 60.3 to 228 | met |
+| function | max 0 | 0 | 0 | 0 | met |
+| hysteresis_width | 50 to 250 mV | 85.1 to 186 | 85.8 to 180 | 74.7 to 193 | met |
 | mismatch_yield | min 0.99 |  | 1 |  | met |
-| offset_sigma | max 15 mV | 12.3 |  |  | met |
-| delay | max 2 us |  | 8.53 |  | open |
-| enable_time | max 5 us |  | 4.86 |  | met |
+| offset_sigma | max 15 mV | 7.13 |  |  | met |
+| delay | max 2 us |  | 1.13 |  | met |
+| enable_time | max 5 us |  | 2.66 |  | met |
 | enable_glitches | max 0 | 0 | 0 | 0 | met |
-| active_power | max 40 nW | 2.34 |  |  | met |
+| active_power | max 40 nW | 2.41 |  |  | met |
 | powerdown_current | max 5 nA |  |  | 3.77 | met |
-| powerdown_outputs_low | max 10 % |  |  | 0.000122 | met |
-| inband_hold | max 0 | 0 | 6 | 0 | open |
-| ref_hold | min 1 every sample |  | 20 of 20 | 17 of 20 | open |
-| centre_tracking | max 20 (stretch) mV | 51 |  |  | missed (stretch) |
+| powerdown_outputs_low | max 10 % |  |  | 0.000123 | met |
+| inband_hold | max 0 | 0 | 0 | 0 | met |
+| ref_hold | min 1 every sample |  | 20 of 20 | 20 of 20 | met |
+| function_low_hot | max 0 |  |  | 0 | met |
+| inband_low_hot | max 0 |  |  | 4 | open |
+| centre_tracking | max 20 (stretch) mV | 73 |  |  | missed (stretch) |
 
-Rows marked open are listed in signoff/pending with their reason. centre_tracking is a stretch row and gates nothing.
+Rows marked open are listed in signoff/pending with their reason. centre_tracking is a stretch row and gates nothing. The model rows (model_utp, model_ltp) have no testbench yet and are listed too.
 
 ## Building and testing
 
