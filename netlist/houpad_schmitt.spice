@@ -1,32 +1,42 @@
 * HOUPAD Schmitt trigger
 .subckt houpad_schmitt PADI REF XN XP VDDG VDD VSS
 
-* input inverter, PADI to XN
-* The PMOS side is heavy on purpose. At ss_cold it centres the window on VDD/2 and is the only
-* pull-up of XN on a falling pad. The centre then sits 24 mV above VDD/2 at tt and 31 mV at ff_hot.
-xpi1 XN PADI VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1 ad=0.1305 as=0.261 pd=1.19 ps=2.38 ; six fingers, about 18 nA at ss_cold, L = 1 for offset sigma, drains shared in pairs
-xpi2 XN PADI VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1 ad=0.1305 as=0.261 pd=1.19 ps=2.38 ; as xpi1
-xpi3 XN PADI VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1 ad=0.1305 as=0.261 pd=1.19 ps=2.38 ; as xpi1
-xpi4 XN PADI VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1 ad=0.1305 as=0.261 pd=1.19 ps=2.38 ; as xpi1
-xpi5 XN PADI VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1 ad=0.1305 as=0.261 pd=1.19 ps=2.38 ; as xpi1
-xpi6 XN PADI VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1 ad=0.1305 as=0.261 pd=1.19 ps=2.38 ; as xpi1
-xni1 XN PADI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=0.5075 as=1.015 pd=3.79 ps=7.58 ; L = 0.5 keeps the loop gain at ff_hot, drain shared with xni2 to halve its load on XN
-xni2 XN PADI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=0.5075 as=1.015 pd=3.79 ps=7.58 ; as xni1
+* The XP side is an exact copy of the XN side with REF in place of PADI. The input and
+* reference inverters then drift together, and the window stays centred on REF.
 
-* reference inverter, REF to XP
-xpr XP REF VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; a tenth of xnfp at ff, 0.38 V, 70 C, so XP holds low down to REF = 37 mV
-xnr XP REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, xpfp is several hundred times stronger at every corner
+* input inverter, PADI to XN
+* The NMOS mixes one long and two short fingers. Short fingers alone drift least but take the
+* cold width past 250 mV, and long ones alone leave the centre 25 mV below REF at ss, 0.45 V, 0 C.
+xpi1 XN PADI VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1 ad=0.1305 as=0.261 pd=1.19 ps=2.38 ; drains shared in pairs, the only pull-up of XN on a falling pad at ss_cold
+xpi2 XN PADI VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1 ad=0.1305 as=0.261 pd=1.19 ps=2.38
+xpi3 XN PADI VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1 ad=0.1305 as=0.261 pd=1.19 ps=2.38
+xpi4 XN PADI VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1 ad=0.1305 as=0.261 pd=1.19 ps=2.38
+xpi5 XN PADI VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1 ad=0.1305 as=0.261 pd=1.19 ps=2.38
+xpi6 XN PADI VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1 ad=0.1305 as=0.261 pd=1.19 ps=2.38
+xni1 XN PADI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.75 l=0.5 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 ; L = 0.5 keeps the loop gain at ff_hot
+xni2 XN PADI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58 ; drain shared with xni3
+xni3 XN PADI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
+
+* reference inverter, REF to XP, a copy of the input inverter
+xpr1 XP REF VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1 ad=0.1305 as=0.261 pd=1.19 ps=2.38
+xpr2 XP REF VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1 ad=0.1305 as=0.261 pd=1.19 ps=2.38
+xpr3 XP REF VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1 ad=0.1305 as=0.261 pd=1.19 ps=2.38
+xpr4 XP REF VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1 ad=0.1305 as=0.261 pd=1.19 ps=2.38
+xpr5 XP REF VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1 ad=0.1305 as=0.261 pd=1.19 ps=2.38
+xpr6 XP REF VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1 ad=0.1305 as=0.261 pd=1.19 ps=2.38
+xnr1 XP REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.75 l=0.5 ad=0.7975 as=0.7975 pd=6.08 ps=6.08
+xnr2 XP REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
+xnr3 XP REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
 
 * feedback into XN
-xpfn XN XP VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; sets the upper point
-* At full drive a 2/0.15 gives 1.5 nA at ss_cold and 280 nA at ff, 0.38 V, 70 C, where four
-* 0.42/0.25 give 2.6 and 240 nA. It takes less from the slow XN rise and keeps the window
-* above 70 mV at ff, 0.38 V, 70 C.
-xnfn XN XP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sets the lower point
+xpfn1 XN XP VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sets the upper point
+xpfn2 XN XP VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnfn1 XN XP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 ; sets the lower point, 2.1 leaves 11 mV of margin at both ends of the width row
+xnfn2 XN XP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 
-* feedback into XP
-* Both devices load XN, so they stay at minimum size. The reference inverter is weaker
-* still, which keeps XP at the rails without a large feedback inverter.
-xpfp XP XN VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; XP rises 1.4 us after the pad at ss_cold
-xnfp XP XN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; XP falls 2.3 us after the pad at ss_cold, ahead of the outputs
+* feedback into XP, a copy of the feedback into XN
+xpfp1 XP XN VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpfp2 XP XN VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnfp1 XP XN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xnfp2 XP XN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 .ends houpad_schmitt
