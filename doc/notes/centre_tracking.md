@@ -4,10 +4,12 @@ The stretch row asks the hysteresis centre to follow REF within 20 mV from 0.15 
 
 | REF (V) | UTP (mV) | LTP (mV) | Centre error (mV) |
 |---|---|---|---|
-| 0.15 | 286.3 | 159.6 | 73.0 |
-| 0.20 | 289.0 | 161.5 | 25.3 |
-| 0.25 | 290.9 | 167.0 | 21.0 |
+| 0.15 | 232.2 | 119.2 | 25.7 |
+| 0.20 | 293.4 | 129.6 | 11.5 |
+| 0.25 | 320.8 | 161.0 | 9.1 |
 
-These are schematic figures from `signoff sim signoff/houpad.toml tracking --corner tt`.
+These are schematic figures from `signoff sim signoff/houpad.toml tracking --corner tt`. The row is still missed, by 5.7 mV at REF = 0.15 V.
 
-The centre hardly moves with REF, so the stretch row is missed by a wide margin. It also sits 25 mV above REF at mid-supply, because the input inverter is skewed towards its PMOS (see the note on the centre at fast, low supply and hot). The cause is the feedback inverter into XP. It is sized far stronger than the reference inverter, so XP swings from rail to rail and the latch keeps both states at the skewed corners, but then REF no longer sets the XP level that the XN-side feedback sees. The pad switching points are fixed by the input inverter against a feedback device that is fully on or fully off, whatever REF is. Tracking needs XP to stay an analog copy of REF in each latch state, which means a weak XP-side feedback, and that is exactly what loses a latch state at ss_cold and ff_hot. We keep the binding rows and leave the stretch row open.
+Since the XP side became a copy of the XN side (see the note on the centre at fast, low supply and hot), REF sets the level of XP again, and the centre follows it. With the earlier netlist the same command gave 73.0, 25.3 and 21.0 mV, because XP swung from rail to rail whatever REF was and the centre hardly moved.
+
+The tracking is best near REF = VDD/2, where the two halves rest at nearly the same operating point. Away from it the reference inverter works off its own switching point, and the window both widens and moves off REF, to 113 mV wide and 26 mV above REF at 0.15 V. We have not traced which device sets that error. Any fix must keep the width at ff, 0.38 V, 70 C (61.5 mV) above the 50 mV limit.
