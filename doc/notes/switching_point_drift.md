@@ -33,12 +33,14 @@ The smallest drift comes from a minimum-width NMOS at L = 0.15 um. Its tt offset
 
 ## Choice
 
-None of the L = 0.15 um pairs survived the next step. In scratch sweeps of the whole Schmitt trigger, a comparator NMOS at L = 0.15 um loses its hysteresis at ff_hot, because its output resistance is too low for the loop gain of the cross-coupled pair (see the note on the short comparator NMOS). The comparator NMOS therefore stays at L = 0.5 um.
+The reference inverter of the present Schmitt trigger is a copy of the input inverter, so the drift in this table no longer sets the centre directly (see the note on the centre at fast, low supply and hot). It still matters, because the copy only cancels the drift where both inverters rest at the same operating point, and the window centre follows what is left.
 
-The first cut used three 3.5/0.5 fingers against one 0.9/1 PMOS, balanced near tt. Its single-finger row drifts 38.1 mV, and at ss_cold the window sat about 50 mV below VDD/2. The input inverter is now six 0.9/1 PMOS against two 3.5/0.5 NMOS, which centres the window at ss_cold, where the falling-pad edge is slowest (see the note on the slow falling edge). The drift is unchanged, so tt and ff_hot now sit above VDD/2. This pair was placed from the hysteresis bench rather than from this deck. The window centres at the nine points of each corner, from `signoff sim signoff/houpad.toml hysteresis --corner CORNER --samples 0 --at vdd=0.38,0.40,0.45 --at temp=0,27,70` (schematic), are:
+None of the L = 0.15 um pairs could be used alone. A comparator NMOS made only of short fingers loses loop gain at ff_hot (see the note on the short comparator NMOS), and the window then varies too much with temperature. The first cut used three 3.5/0.5 fingers against one 0.9/1 PMOS, and the next netlist two 3.5/0.5 fingers against six 0.9/1 PMOS. Its single-finger row drifts 38.1 mV.
 
-| Corner | Centre minus VDD/2 (mV) |
-|---|---|
-| ss_cold | -31.5 to 3.9 |
-| tt | 6.3 to 37.1 |
-| ff_hot | 28.3 to 53.3 |
+The comparator NMOS is now one 2.75/0.5 finger and two 2/0.15 fingers, against six 0.9/1 PMOS. The short fingers bring the drift of the pair towards the L = 0.15 um rows, and the long finger keeps the loop gain. These are the window centres at the nine points of each corner, before and after the change, from `signoff sim signoff/houpad.toml hysteresis --corner CORNER --samples 0 --at vdd=0.38,0.40,0.45 --at temp=0,27,70` (schematic).
+
+| Corner | Two 3.5/0.5, weak reference inverter (mV) | Mixed NMOS, copied XP side (mV) |
+|---|---|---|
+| ss_cold | -30.6 to 4.5 | -20.0 to -3.6 |
+| tt | 7.0 to 38.0 | 0.4 to 16.0 |
+| ff_hot | 28.9 to 54.6 | -0.2 to 18.4 |
