@@ -10,15 +10,15 @@ At ss_cold the comparator switching point sits about 30 mV below VDD/2, so the r
 
 ## Status
 
-Fixed. The inverter driving XP is now far stronger than the reference inverter at every corner (see the note on the REF hold window), so XP no longer depends on where the reference inverter switches. A scratch deck on the whole macro holds the pad low for 20 us and then high for 40 us and reads XN and XP at the end of each phase (schematic).
+Fixed, first with an inverter into XP far stronger than the reference inverter, and now with an XP side that copies the XN side (see the note on the centre at fast, low supply and hot). The reference inverter then has the same drift as the input inverter, so at REF = VDD/2 it sits at its own switching point at every corner, and the feedback into XP takes XP to the rail. A scratch deck on the whole macro holds the pad low for 20 us and then high for 40 us and reads XN and XP at the end of each phase (schematic).
 
 | Point | XP, pad low (mV) | XP, pad high (mV) |
 |---|---|---|
-| ss, 0.38 V, 0 C | 0.03 | 379.9 |
-| ss, 0.38 V, 27 C | 0.06 | 379.8 |
-| ss, 0.40 V, 0 C | 0.02 | 399.9 |
-| ss, 0.40 V, 27 C | 0.04 | 399.8 |
-| ff, 0.45 V, 70 C | 3.5 | 446.5 |
-| ff, 0.38 V, 70 C | 8.0 | 374.9 |
+| ss, 0.38 V, 0 C | 2.1 | 376.8 |
+| ss, 0.38 V, 27 C | 4.3 | 376.4 |
+| ss, 0.40 V, 0 C | 1.6 | 397.2 |
+| ss, 0.40 V, 27 C | 3.4 | 396.7 |
+| ff, 0.45 V, 70 C | 23.4 | 443.1 |
+| ff, 0.38 V, 70 C | 85.0 | 374.9 |
 
-XN is within 5 mV of the opposite rail at every point. The hysteresis bench also toggles cleanly at all nine ss_cold points and in all 100 mismatch samples at ss_cold (`signoff sim signoff/houpad.toml hysteresis --corner ss_cold --samples 100 --seed 1`).
+XN is within 7 mV of the opposite rail at every point. The hysteresis bench also toggles cleanly at all 27 points and in all 100 mismatch samples at ss_cold (`signoff sim signoff/houpad.toml hysteresis`).
