@@ -10,7 +10,7 @@ At ss_cold the comparator switching point sits about 30 mV below VDD/2, so the r
 
 ## Status
 
-Fixed, first with an inverter into XP far stronger than the reference inverter, and now with an XP side that copies the XN side (see the note on the centre at fast, low supply and hot). The reference inverter then has the same drift as the input inverter, so at REF = VDD/2 it sits at its own switching point at every corner, and the feedback into XP takes XP to the rail. A scratch deck on the whole macro holds the pad low for 20 us and then high for 40 us and reads XN and XP at the end of each phase (schematic).
+Fixed, first with an inverter into XP far stronger than the reference inverter, and now with an XP side that copies the XN side (see the note on the centre at fast, low supply and hot). The reference inverter then has the same drift as the input inverter, so at REF = VDD/2 it sits at its own switching point at every corner, and the feedback into XP takes XP close to the rail. A scratch deck on the whole macro holds the pad low for 20 us and then high for 40 us and reads XN and XP at the end of each phase (schematic).
 
 | Point | XP, pad low (mV) | XP, pad high (mV) |
 |---|---|---|
@@ -21,4 +21,4 @@ Fixed, first with an inverter into XP far stronger than the reference inverter, 
 | ff, 0.45 V, 70 C | 23.4 | 443.1 |
 | ff, 0.38 V, 70 C | 85.0 | 374.9 |
 
-XN is within 7 mV of the opposite rail at every point. The hysteresis bench also toggles cleanly at all 27 points and in all 100 mismatch samples at ss_cold (`signoff sim signoff/houpad.toml hysteresis`).
+XN is within 8 mV of the opposite rail at every point. The hysteresis bench also toggles cleanly at all 27 points and in all 100 mismatch samples at ss_cold (`signoff sim signoff/houpad.toml hysteresis`).
