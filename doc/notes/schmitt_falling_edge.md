@@ -47,7 +47,7 @@ The timing below comes from the same scratch probe deck with the delay stimulus 
 
 XP now settles ahead of the outputs on both edges. In a scratch copy of the in-band deck at ss_cold, the pad can return to VDD/2 1.5 us after each edge and the outputs still hold. At 1.2 us they do not.
 
-The price is a window that sits above VDD/2 at tt and ff_hot, by 24 mV at tt, 0.40 V, 27 C and by 31 mV at ff_hot, 0.45 V, 70 C. VDD/2 still lies 39 mV and 34 mV above the lower point there, which is what the in-band testbench needs. The centre-tracking stretch row moves from 51 mV to 72 mV at tt.
+The price was a window that sat above VDD/2 at tt and ff_hot, by 24 mV at tt, 0.40 V, 27 C and by 31 mV at ff_hot, 0.45 V, 70 C, and the centre-tracking stretch row moved from 51 mV to 72 mV at tt. The XP side has since become a copy of the XN side, which centres the window on REF (see the note on the centre at fast, low supply and hot). The input PMOS is unchanged, and the stronger feedback brings tpd_us at ss_cold from 1.13 to 1.47 us, still inside the 2 us row.
 
 ## Delay row
 
