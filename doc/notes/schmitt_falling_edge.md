@@ -51,7 +51,7 @@ The price was a window that sat above VDD/2 at tt and ff_hot, by 24 mV at tt, 0.
 
 ## Delay row
 
-The delay row stays out of reach, and most of what is left is outside the Schmitt trigger. On the rising pad XN falls 0.20 us after the pad, yet OUTP follows 2.64 us after it. On the falling pad XN reaches 0.3 V 1.1 us after the pad, DN then takes another 0.8 us to fall through the driver NMOS, and the NOR gates take 1.4 to 2.0 us. These are the attempts, each run as `signoff sim signoff/houpad.toml delay --corner ss_cold` on a scratch copy of the tree with the sizes given (schematic).
+With this netlist the delay row was out of reach, and most of what was left lay outside the Schmitt trigger. The driver, header and NOR changes described in the note on the delay at ss_cold later brought it inside 2 us. On the rising pad XN falls 0.20 us after the pad, yet OUTP follows 2.64 us after it. On the falling pad XN reaches 0.3 V 1.1 us after the pad, DN then takes another 0.8 us to fall through the driver NMOS, and the NOR gates take 1.4 to 2.0 us. These are the attempts, each run as `signoff sim signoff/houpad.toml delay --corner ss_cold` on a scratch copy of the tree with the sizes given (schematic).
 
 | Attempt | tpd_us at ss_cold | Kept |
 |---|---|---|
