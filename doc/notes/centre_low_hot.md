@@ -12,7 +12,7 @@ XP swung from rail to rail as the complement of XN, and REF hardly moved it. The
 
 ## Fix
 
-The XP side is now an exact copy of the XN side. The reference inverter has the sizes of the input inverter, and the feedback into XP has the sizes of the feedback into XN. This is the pseudo-differential Schmitt trigger of Bastan et al., "0.4-V Ultra-low-voltage Pseudo-differential CMOS Schmitt Trigger Based on Digital Inverter" (sections 2 and 3). Whatever moves the switching point of one inverter moves the other by the same amount, so the pad switches about REF rather than about the input inverter's own switching point.
+The XP side is now an exact copy of the XN side. The reference inverter has the sizes of the input inverter, and the feedback into XP has the sizes of the feedback into XN. This is the pseudo-differential Schmitt trigger of Bastan et al., "0.4-V Ultra-low-voltage Pseudo-differential CMOS Schmitt Trigger Based on Digital Inverter" (sections 2 and 3). Whatever moves the switching point of one inverter moves the other by about the same amount, so the pad switches about REF rather than about the input inverter's own switching point.
 
 | Devices | Before | Now |
 |---|---|---|
@@ -21,9 +21,9 @@ The XP side is now an exact copy of the XN side. The reference inverter has the 
 | xpfn, xpfp | 0.42/1.5, 0.42/0.5 | 2 x 0.42/1.5 each |
 | xnfn, xnfp | 2/0.15, 0.42/0.5 | 2 x 2.1/0.15 each |
 
-Two things changed beyond the copy. First, the feedback is twice as strong as before. In the pseudo-differential pair both nodes sit near mid-supply at the switching point, and the loop only regenerates when the feedback current is within a few times the comparator current. A plain copy of the earlier sizes kept 0.3 mV of width at ff, 0.38 V, 70 C. Second, the comparator NMOS mixes one long and two short fingers. With the two 3.5/0.5 fingers of the earlier netlist the centre still fell to -25.2 mV at ss, 0.45 V, 0 C, because that pair drifts by 38 mV. Short fingers drift less, but on their own they lose loop gain at ff_hot, and the width then varies too much over temperature to stay inside 50 to 250 mV.
+Two things changed beyond the copy. First, the feedback is twice as strong as before. In the pseudo-differential pair both nodes sit near mid-supply at the switching point, so the feedback must be comparable in strength with the comparators for the loop to regenerate. A plain copy of the earlier sizes kept 0.3 mV of width at ff, 0.38 V, 70 C. Second, the comparator NMOS mixes one long and two short fingers. With the two 3.5/0.5 fingers of the earlier netlist the centre still fell to -25.2 mV at ss, 0.45 V, 0 C, because that pair drifts by 38 mV. Short fingers drift less, but on their own they lose loop gain at ff_hot, and the width then varies too much over temperature to stay inside 50 to 250 mV.
 
-The window now sits within 20 mV of REF at all 27 points. Each cell gives the centre minus VDD/2 and the width, both in mV.
+The window centre now sits within 20.1 mV of REF at all 27 points. Each cell gives the centre minus VDD/2 and the width, both in mV.
 
 | Corner | VDD (V) | 0 C | 27 C | 70 C |
 |---|---|---|---|---|
