@@ -47,11 +47,11 @@ The timing below comes from the same scratch probe deck with the delay stimulus 
 
 XP now settles ahead of the outputs on both edges. In a scratch copy of the in-band deck at ss_cold, the pad can return to VDD/2 1.5 us after each edge and the outputs still hold. At 1.2 us they do not.
 
-The price is a window that sits above VDD/2 at tt and ff_hot, by 24 mV at tt, 0.40 V, 27 C and by 31 mV at ff_hot, 0.45 V, 70 C. VDD/2 still lies 39 mV and 34 mV above the lower point there, which is what the in-band testbench needs. The centre-tracking stretch row moves from 51 mV to 72 mV at tt.
+The price was a window that sat above VDD/2 at tt and ff_hot, by 24 mV at tt, 0.40 V, 27 C and by 31 mV at ff_hot, 0.45 V, 70 C, and the centre-tracking stretch row moved from 51 mV to 72 mV at tt. The XP side has since become a copy of the XN side, which centres the window on REF (see the note on the centre at fast, low supply and hot). The input PMOS is unchanged, and the stronger feedback brings tpd_us at ss_cold from 1.13 to 1.47 us, still inside the 2 us row.
 
 ## Delay row
 
-The delay row stays out of reach, and most of what is left is outside the Schmitt trigger. On the rising pad XN falls 0.20 us after the pad, yet OUTP follows 2.64 us after it. On the falling pad XN reaches 0.3 V 1.1 us after the pad, DN then takes another 0.8 us to fall through the driver NMOS, and the NOR gates take 1.4 to 2.0 us. These are the attempts, each run as `signoff sim signoff/houpad.toml delay --corner ss_cold` on a scratch copy of the tree with the sizes given (schematic).
+With this netlist the delay row was out of reach, and most of what was left lay outside the Schmitt trigger. The driver, header and NOR changes described in the note on the delay at ss_cold later brought it inside 2 us. On the rising pad XN falls 0.20 us after the pad, yet OUTP follows 2.64 us after it. On the falling pad XN reaches 0.3 V 1.1 us after the pad, DN then takes another 0.8 us to fall through the driver NMOS, and the NOR gates take 1.4 to 2.0 us. These are the attempts, each run as `signoff sim signoff/houpad.toml delay --corner ss_cold` on a scratch copy of the tree with the sizes given (schematic).
 
 | Attempt | tpd_us at ss_cold | Kept |
 |---|---|---|
