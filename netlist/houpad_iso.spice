@@ -30,16 +30,16 @@ xnr na READY VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 p
 * OUTP = NOR(DP, CLAMP, OUTN)
 xpp1 pp1 CLAMP VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; wide, the stack is set by xpp3
 xpp2 pp2 DP pp1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpp3 OUTP OUTN pp2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; narrow, so OUTP waits for OUTN to be well down
-xnp1 OUTP DP VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpp3 OUTP OUTN pp2 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; L = 0.5, an L = 0.35 device barely turns off at ff, 0.38 V, 70 C
+xnp1 OUTP DP VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; pulls OUTP well down before OUTN can start to rise
 xnp2 OUTP CLAMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; always-on clamp
 xnp3 OUTP OUTN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; in the substrate, a VDDG body couples the enable step into OUTP
 
 * OUTN = NOR(DN, CLAMP, OUTP)
 xpn1 pn1 CLAMP VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpn2 pn2 DN pn1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpn3 OUTN OUTP pn2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnn1 OUTN DN VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpn3 OUTN OUTP pn2 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; as xpp3
+xnn1 OUTN DN VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; as xnp1
 xnn2 OUTN CLAMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; always-on clamp
 xnn3 OUTN OUTP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -35,8 +35,8 @@ Both are small beside the 40 nW row at tt and the 327 nW the macro already draws
 | xpp (DN to DP) | 1/0.35 | VDD | DP rises early on the slow fall of DN |
 | xnp (DN to DP) | 1/0.35 | VDDG | |
 | NOR pull-ups, CLAMP and D inputs | 2/0.35 | VDD | |
-| NOR pull-ups, other output | 0.42/0.35 | VDD | OUTP waits for OUTN to be well down |
-| NOR D-input pull-downs | 1.5/0.35 | VDDG | |
+| NOR pull-ups, other output | 1.5/0.5 | VDD | turns off at ff, 0.38 V, 70 C (see the note on output overlap) |
+| NOR D-input pull-downs | 2.5/0.35 | VDDG | |
 | NOR cross pull-downs | 1/0.35 | VSS | |
 
 ## Results
