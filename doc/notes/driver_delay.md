@@ -4,7 +4,7 @@ The delay row (tpd_us at most 2 us at ss_cold) failed at 8.53 us, with the pad-f
 
 There were two causes on the driver side and one outside it. The header gave only about 11 nA at ss_cold, so every rising node in the gated domain waited on it. Every falling node went through an NMOS that gives about a twentieth of the PMOS current per um, into the gates of the next NMOS. And XN itself rises at about 0.08 V/us at ss_cold, so the first stage sees a slow ramp on the pad-falling edge.
 
-The driver and NOR gates now take 0.32 to 0.64 us from XN at VDD/2 to the outputs when XN has a 0.25 us edge. The row still fails at 4.32 us because of the XN ramp, which belongs to the Schmitt trigger. The macro gets below 2 us once XN reaches VDD/2 within about 1 us of the pad with an edge of a few hundred ns, since the driver side then needs about 0.65 us.
+The driver and NOR gates take 0.32 to 0.64 us from XN at VDD/2 to the outputs when XN has a 0.25 us edge. With the first-cut Schmitt trigger the row still failed at 4.32 us because of the XN ramp, which belongs to the Schmitt trigger. The macro gets below 2 us once XN reaches VDD/2 within about 1 us of the pad with an edge of a few hundred ns, since the driver side then needs about 0.65 us.
 
 ## Attempts
 
@@ -21,4 +21,4 @@ Each attempt was a schematic run at ss_cold. "Scratch" is a copy of the delay te
 
 Attempt 3 shows why widening alone stops working. Each wider NMOS adds its own gate to the node before it, and the best mix of widths left the pad-falling share at 1.36 us even with a fast XN. Body bias (attempt 4) raises the current per um2 of gate by about 12, which is what the sizing could not do.
 
-The delay row stays open until the XN edge is faster. Its best figure is 4.32 us at ss_cold (fall_n).
+With the faster XN edge of the present Schmitt trigger (see the note on the slow falling edge) the row is met. The whole sign-off run gives 1.62 us at ss_cold, after the changes in the notes on the hysteresis centre and on output overlap.
