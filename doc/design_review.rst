@@ -108,12 +108,13 @@ The last column says which test or run covers the finding. "Now" means it runs i
        at ff, 0.38 V, 70 C, where the window is narrowest, and mismatch was run only at ss_cold
        and tt.
      - major
-     - Already handled. The first cut gave the XP side its own, much lower ratio, and a REF sweep
-       showed its hold window more than 120 mV from VDD/2. The ``ref_hold`` failures came from
-       the first-cut output NOR overlap, from false toggles and an unrounded edge count in the
-       testbench, and from READY coming up unset at ff, 0.38 V, 70 C. All three are fixed and
-       100 of 100 samples hold there (seed 3). The low XP-side ratio leaves the centre to the
-       input inverter, so REF no longer sets it.
+     - Handled, and covered by a row. The first cut gave the XP side its own, much lower ratio.
+       Its ``ref_hold`` failures came from the first-cut NOR overlap, from false toggles and
+       an unrounded edge count in the testbench, and from READY coming up unset at ff, 0.38 V,
+       70 C, and all three are fixed. To centre the window on REF the XP side is now a copy of
+       the XN side, so the REF window is as wide as the pad's hysteresis, as the case says. At
+       ff, 0.38 V, 70 C XP holds low until REF is 24 mV below VDD/2 (width 61.5 mV), and 100 of
+       100 mismatch samples keep both states there and at ss, 0.38 V, 70 C (seed 3).
      - Now: project rows ``ref_hold`` (20 samples at ss_cold and ff_hot, 0.38 V, 70 C, met) and
        ``function_low_hot`` (met).
 
@@ -125,6 +126,7 @@ n-well is tied to ENB and the driver NMOS and NOR pull-downs sit in a p-well tie
 both are forward biased while the stage is enabled and return to zero bias in power-down. The
 kit's MOSFET models were fitted with reverse body bias, so these figures are an extrapolation,
 and the vertical bipolars of the two wells were bounded with the kit's bipolar models (see the
-note on driver body bias). The second made the reference inverter far weaker than the XP-side feedback,
-so the centre of the window is set by the input inverter alone and sits up to 55 mV above REF
-at ff, 0.38 V, 70 C, where the project row ``inband_low_hot`` is open.
+note on driver body bias). The second made the XP side a copy of the XN side, with a
+stronger feedback, to centre the window on REF (see the note on the hysteresis centre at fast,
+low supply and hot). It narrows the REF hold window that case S2 is about, and the project rows
+``ref_hold``, ``function_low_hot`` and ``inband_low_hot`` cover it.
