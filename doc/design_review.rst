@@ -95,12 +95,14 @@ The last column says which test or run covers the finding. "Now" means it runs i
        feedback still holds the old state at full strength and the outputs fall back, so a
        ringing edge chatters. The slow ramps and rail-to-rail testbenches cannot see it.
      - major
-     - Fixed at the XN edge. The XP-side feedback NMOS barely conducts at ss_cold until XN is
-       near 0.3 V, so XP cannot latch before XN has finished its swing, whatever the XP sizes.
-       A heavier input PMOS, a short feedback NMOS into XN, a lighter XP side and the
-       body-biased header and driver now bring XP through mid-supply 0.68 and 1.36 us after
-       the pad at ss_cold (delay testbench with XP probed, schematic).
-     - Now: ``inband`` testbench, project row ``inband_hold`` (every corner, met).
+     - Fixed for the case as stated, with a reduced margin. The XN edge was sped up, and with
+       the earlier netlist XP settled before the outputs. Since the XP side became a copy of the XN side, XP again
+       crosses mid-supply 6.6 us after a rising pad at ss_cold. The outputs still hold when the
+       pad returns to VDD/2, also in 20 mismatch samples a corner, but the lower point is
+       near 0.155 V for those microseconds, against 0.09 V once XP has latched (see the note
+       on XP settling).
+     - Now: ``inband`` testbench, project rows ``inband_hold`` (every corner, met) and
+       ``inband_low_hot`` (met). The transient lower point was found with scratch runs only.
    * - S2
      - The feedback overpowers the reference inverter only while REF is inside a window as wide
        as the pad's own hysteresis. With one comparator-to-feedback ratio on both sides, the

@@ -9,7 +9,7 @@ xdn1 VSS PAD sky130_fd_pr__diode_pw2nd_05v5 area=100 perim=40 rs_int=0 ; 10 x 10
 xdp1 PAD VDD sky130_fd_pr__diode_pd2nw_05v5 area=100 perim=40 rs_int=0 ; as xdn1
 
 * series resistor
-xr PAD PADI VSS sky130_fd_pr__res_high_po_0p35 l=3.5 ; 10 squares, about 5 kohm, RC into the input gates under 0.1 ns
+xr PAD PADI VSS sky130_fd_pr__res_high_po_0p35 l=3.5 ; 10 squares, 4.4 kohm at tt, PADI follows PAD with a 0.14 ns time constant
 
 * secondary clamps
 xdn2 VSS PADI sky130_fd_pr__diode_pw2nd_05v5 area=4 perim=8 rs_int=0 ; 2 x 2 um, carries only what the resistor lets through

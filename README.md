@@ -2,7 +2,7 @@
 
 HOUPAD is a hard input-pad macro for SKY130 implantable chips. It brings a 0.4 V wake or data line from a bond pad into the always-on domain. The pad passes through a dual-diode ESD network with a poly series resistor, then into a fully differential Schmitt trigger built only from CMOS inverters, whose hysteresis is centred on the REF pin. Both output polarities leave the macro through NOR gates that hold them low while the stage is powered down by its PMOS header. It runs from 0.38 to 0.45 V over 0 to 70 C.
 
-The Schmitt trigger follows the pseudo-differential inverter circuit of Bastan, Fazel, Nejati and Amiri ("0.4-V Ultra-low-voltage Pseudo-differential CMOS Schmitt Trigger Based on Digital Inverter", sections 2 and 3). An input inverter drives XN from the pad and a reference inverter drives XP from REF, and a cross-coupled inverter pair across XN and XP adds the positive feedback. Both outputs are taken from XN, because XP moves slowly at the slow corner. The reference inverter and the feedback into XP are copies of the input inverter and the feedback into XN, so the two sides drift together and the centre of the window stays within about 20 mV of REF (from -20.0 to +18.4 mV) at every corner, supply and temperature point of the hysteresis testbench (schematic).
+The Schmitt trigger follows the pseudo-differential inverter circuit of Bastan, Fazel, Nejati and Amiri ("0.4-V Ultra-low-voltage Pseudo-differential CMOS Schmitt Trigger Based on Digital Inverter", sections 2 and 3). An input inverter drives XN from the pad and a reference inverter drives XP from REF, and a cross-coupled inverter pair across XN and XP adds the positive feedback. Both outputs are taken from XN, because XP moves slowly at the slow corner. The reference inverter and the feedback into XP are copies of the input inverter and the feedback into XN, so the two sides drift together and the centre of the window stays within about 20 mV of REF (from -20.0 to +18.5 mV) at every corner, supply and temperature point of the hysteresis testbench (`signoff sim signoff/houpad.toml hysteresis --corner tt,ss_cold,ff_hot --samples 0 --at vdd=0.38,0.40,0.45 --at temp=0,27,70`, schematic). At ss_cold XP latches several microseconds after the outputs have switched, which raises the lower switching point for that time (see the note on XP settling).
 
 ## Block diagram
 

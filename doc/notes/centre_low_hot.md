@@ -48,7 +48,7 @@ The price is in the other rows, all still met.
 | offset_sigma at tt (mV) | 7.1 | 6.6 |
 | hysteresis width, least and greatest (mV) | 74.7, 192.6 | 61.5, 239.1 |
 
-The delay grows with the strength of the feedback, which works against the slow rise of XN on a falling pad at ss_cold (see the note on the slow falling edge). In scratch copies run with the same delay bench, a plain copy of the earlier sizes gave 1.15 us, doubled feedback 1.41 us and tripled feedback 1.82 us. The active power grows because the reference inverter sits at mid-supply and fights the feedback into XP, which adds about 11 nA at tt with the pad low. The "before" figures come from the same commands on the earlier netlist, the offset sigma from `signoff sim signoff/houpad.toml hysteresis` (default seed), the delay and power from `signoff sim signoff/houpad.toml delay power --corner tt,ss_cold`, all schematic.
+The later NOR change (see the note on output overlap) takes the delay at ss_cold to 1.62 us and the active power at tt to 6.81 nW in the whole sign-off run. The delay grows with the strength of the feedback, which works against the slow rise of XN on a falling pad at ss_cold (see the note on the slow falling edge). In scratch copies run with the same delay bench, a plain copy of the earlier sizes gave 1.15 us, doubled feedback 1.41 us and tripled feedback 1.82 us. The active power grows because the reference inverter sits at mid-supply and fights the feedback into XP, which adds about 11 nA at tt with the pad low. The "before" figures come from the same commands on the earlier netlist, the offset sigma from `signoff sim signoff/houpad.toml hysteresis` (default seed), the delay and power from `signoff sim signoff/houpad.toml delay power --corner tt,ss_cold`, all schematic.
 
 ## Attempts
 

@@ -16,14 +16,14 @@ The present version presets the latch instead of waiting. While CLAMP is high, a
 
 | Corner | settle_us | glitches |
 |---|---|---|
-| tt | 0.37 | 0 |
-| ss_cold | 2.66 | 0 |
+| tt | 0.39 | 0 |
+| ss_cold | 2.93 | 0 |
 | ff_hot | 0.11 | 0 |
 
-These are schematic figures from the enable testbench (`signoff sim signoff/houpad.toml enable --corner C`, one run a corner), with the body-biased header and driver and the L = 0.5 um PMOS of the last section. Before those changes ss_cold took 4.86 us, most of it spent charging VDDG through the header.
+These are schematic figures from the enable testbench (`signoff sim signoff/houpad.toml enable --corner C`, one run a corner), with the body-biased header and driver, the L = 0.5 um PMOS of the last section, the centred Schmitt trigger and the NOR sizes of the note on output overlap. Before those changes ss_cold took 4.86 us, most of it spent charging VDDG through the header.
 
 In power-down READY is left floating, and the n-well junction of its pull-up lifts it to about 0.27 V at ss_cold (scratch transient). CLAMP then starts to fall as soon as EN rises, before READY is set. We tried an NMOS from READY to VSS gated by ENB, so that CLAMP would sit at the full supply while VDDG comes up. The outputs stayed down (peak 16 mV instead of 18 mV at ss_cold), but settle_us at ss_cold rose to 5.37 us, because READY then starts from 0 V and its minimum pull-up has to lift it all the way. The pull-down was removed. The 18 mV peak is the level the clamped outputs reach at ss_cold while VDDG rises, against the 38 mV (10 % of VDD) that the enable testbench counts as a pulse.
 
 ## Fast, low supply and hot
 
-A fifth version failed at ff, 0.38 V, 70 C, a point that among the locked rows only the hysteresis testbench reaches. There the function testbench gave 2 errors and the enable testbench never settled (57.9 us over a 30 us run), and 5 of 100 mismatch samples of the hysteresis testbench (seed 3) kept both outputs low until the first pad edge. An L = 0.35 LVT PMOS at that point carries 55 nA with its gate at its source, as much as a 0.42/1 NMOS fully on, so every gate of the READY logic was ratioed and CHECK sat at 0.35 V with a valid pattern at its inputs. All PMOS of the READY logic are now L = 0.5 um, which cuts that current to 4.5 nA (DC operating point, ff models, 70 C). The function and enable testbenches at ff, 0.38 V, 70 C then pass (settle_us 0.19), and the project row function_low_hot keeps that case. With L = 0.35 um the enable testbench gave 0.43, 2.19 and 0.13 us at tt, ss_cold and ff_hot.
+A fifth version failed at ff, 0.38 V, 70 C, a point that among the locked rows only the hysteresis testbench reaches. There the function testbench gave 2 errors and the enable testbench never settled (57.9 us over a 30 us run), and 5 of 100 mismatch samples of the hysteresis testbench (seed 3) kept both outputs low until the first pad edge. An L = 0.35 LVT PMOS at that point carries 55 nA with its gate at its source, as much as a 0.42/1 NMOS fully on, so every gate of the READY logic was ratioed and CHECK sat at 0.35 V with a valid pattern at its inputs. All PMOS of the READY logic are now L = 0.5 um, which cuts that current to 4.5 nA (DC operating point, ff models, 70 C). The function and enable testbenches at ff, 0.38 V, 70 C then pass (settle_us 0.19), and the project row function_low_hot keeps that case. With L = 0.35 um and the earlier Schmitt trigger the enable testbench gave 0.43, 2.19 and 0.13 us at tt, ss_cold and ff_hot, and 0.37, 2.66 and 0.11 us with L = 0.5 um.

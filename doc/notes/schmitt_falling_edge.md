@@ -33,7 +33,7 @@ The short feedback NMOS is the main gain after the PMOS. Measured at full gate d
 
 The timing below comes from the same scratch probe deck with the delay stimulus at ss_cold, measured from the pad at VDD/2 to each node at VDD/2. Delay and in-band errors are from the commands above, schematic.
 
-| Figure (ss_cold) | First cut | Now |
+| Figure (ss_cold) | First cut | Second netlist |
 |---|---|---|
 | XN, rising pad (us) | 0.19 | 0.20 |
 | XP, rising pad (us) | 1.00 | 1.39 |
@@ -45,9 +45,9 @@ The timing below comes from the same scratch probe deck with the delay stimulus 
 | vddg_droop_mv | 61.8 | 47.4 |
 | in-band errors | 6 | 0 |
 
-XP now settles ahead of the outputs on both edges. In a scratch copy of the in-band deck at ss_cold, the pad can return to VDD/2 1.5 us after each edge and the outputs still hold. At 1.2 us they do not.
+With the second netlist XP settled ahead of the outputs on both edges. In a scratch copy of the in-band deck at ss_cold, the pad can return to VDD/2 1.5 us after each edge and the outputs still hold. At 1.2 us they do not.
 
-The price was a window that sat above VDD/2 at tt and ff_hot, by 24 mV at tt, 0.40 V, 27 C and by 31 mV at ff_hot, 0.45 V, 70 C, and the centre-tracking stretch row moved from 51 mV to 72 mV at tt. The XP side has since become a copy of the XN side, which centres the window on REF (see the note on the centre at fast, low supply and hot). The input PMOS is unchanged, and the stronger feedback brings tpd_us at ss_cold from 1.13 to 1.47 us, still inside the 2 us row.
+The price was a window that sat above VDD/2 at tt and ff_hot, by 24 mV at tt, 0.40 V, 27 C and by 31 mV at ff_hot, 0.45 V, 70 C, and the centre-tracking stretch row moved from 51 mV to 72 mV at tt. The XP side has since become a copy of the XN side, which centres the window on REF (see the note on the centre at fast, low supply and hot). The input PMOS is unchanged, and the stronger feedback brings tpd_us at ss_cold from 1.13 to 1.47 us, still inside the 2 us row. The copy also makes XP slow again (see the note on XP settling).
 
 ## Delay row
 
