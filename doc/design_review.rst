@@ -128,7 +128,7 @@ n-well is tied to ENB and the driver NMOS and NOR pull-downs sit in a p-well tie
 both are forward biased while the stage is enabled and return to zero bias in power-down. The
 kit's MOSFET models were fitted with reverse body bias, so these figures are an extrapolation,
 and the vertical bipolars of the two wells were bounded with the kit's bipolar models (see the
-note on driver body bias). The second made the XP side a copy of the XN side, with a
+note on the delay at ss_cold). The second made the XP side a copy of the XN side, with a
 stronger feedback, to centre the window on REF (see the note on the hysteresis centre at fast,
 low supply and hot). It narrows the REF hold window that case S2 is about, and the project rows
 ``ref_hold``, ``function_low_hot`` and ``inband_low_hot`` cover it.
