@@ -5,16 +5,31 @@
 * forward body bias gives about 12 times the current at ss_cold, and in power-down VDDG
 * is held at 0 V, so the bias and its junction current go away with the domain.
 
+* Both stages are built from narrow fingers. At ss_cold a 0.42/0.35 PMOS gives more current
+* per um2 of gate than any wider one, and a 0.42/0.5 NMOS in the biased p-well gives as much
+* as a 5 um device and nearly twice a 1/0.35 one. XN and DN are slow ramps, so every um2
+* saved on them is time. Drains are shared in pairs, the last finger of each row has its own.
+
 * first stage, XN to DN
-* small on XN, so the Schmitt trigger's edge is not slowed
-xpd DN XN VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnd DN XN VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; L = 0.35 gives the most current per gate area
+xpd1 DN XN VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.061 as=0.122 pd=0.71 ps=1.42
+xpd2 DN XN VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.061 as=0.122 pd=0.71 ps=1.42
+xpd3 DN XN VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnd1 DN XN VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
+xnd2 DN XN VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
+xnd3 DN XN VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
+xnd4 DN XN VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
+xnd5 DN XN VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * second stage, DN to DP
-* the wide PMOS lets DP rise early on the slow fall of DN
-xpp DP DN VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnp DP DN VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xps1 DP DN VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.061 as=0.122 pd=0.71 ps=1.42
+xps2 DP DN VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.061 as=0.122 pd=0.71 ps=1.42
+xps3 DP DN VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xns1 DP DN VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
+xns2 DP DN VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
+xns3 DP DN VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
+xns4 DP DN VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
+xns5 DP DN VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * p-well to deep n-well, shared with the NOR pull-downs, estimated until drawn
-cw_pwell VDDG VDD 20f
+cw_pwell VDDG VDD 30f
 .ends houpad_driver
