@@ -26,6 +26,11 @@ let vhalf = vsup / 2
 tran 5n 60u 0 10n
 
 * pad mid-swing to output 50 %, both edges and both outputs
+* An output that never crosses keeps its preset of 1 s, far above any limit.
+let rise_p = 1
+let rise_n = 1
+let fall_p = 1
+let fall_n = 1
 meas tran rise_p trig v(pad) val=$&vhalf rise=1 td=15u targ v(outp) val=$&vhalf rise=1 td=15u
 meas tran rise_n trig v(pad) val=$&vhalf rise=1 td=15u targ v(outn) val=$&vhalf fall=1 td=15u
 meas tran fall_p trig v(pad) val=$&vhalf fall=1 td=35u targ v(outp) val=$&vhalf fall=1 td=35u

@@ -7,28 +7,29 @@
 
 * Both stages are built from narrow fingers. At ss_cold a 0.42/0.35 PMOS gives more current
 * per um2 of gate than any wider one, and a 0.42/0.5 NMOS in the biased p-well gives as much
-* as a 5 um device and nearly twice a 1/0.35 one. XN and DN are slow ramps, so every um2
-* saved on them is time. Drains are shared in pairs, the last finger of each row has its own.
+* per um2 as a 5 um device and nearly twice a 1/0.35 one per um. XN and DN are slow ramps,
+* so every um2 saved on them is time. Each row is interdigitated, and its inner drains and
+* sources are shared by two fingers, which also halves the junction current in the p-well.
 
 * first stage, XN to DN
 xpd1 DN XN VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.061 as=0.122 pd=0.71 ps=1.42
-xpd2 DN XN VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.061 as=0.122 pd=0.71 ps=1.42
-xpd3 DN XN VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpd2 DN XN VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.061 as=0.061 pd=0.71 ps=0.71
+xpd3 DN XN VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.061 pd=1.42 ps=0.71
 xnd1 DN XN VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
-xnd2 DN XN VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
-xnd3 DN XN VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
-xnd4 DN XN VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
-xnd5 DN XN VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnd2 DN XN VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.061 as=0.061 pd=0.71 ps=0.71
+xnd3 DN XN VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.061 as=0.061 pd=0.71 ps=0.71
+xnd4 DN XN VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.061 as=0.061 pd=0.71 ps=0.71
+xnd5 DN XN VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.061 pd=1.42 ps=0.71
 
 * second stage, DN to DP
 xps1 DP DN VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.061 as=0.122 pd=0.71 ps=1.42
-xps2 DP DN VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.061 as=0.122 pd=0.71 ps=1.42
-xps3 DP DN VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xps2 DP DN VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.061 as=0.061 pd=0.71 ps=0.71
+xps3 DP DN VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.061 pd=1.42 ps=0.71
 xns1 DP DN VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
-xns2 DP DN VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
-xns3 DP DN VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
-xns4 DP DN VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
-xns5 DP DN VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xns2 DP DN VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.061 as=0.061 pd=0.71 ps=0.71
+xns3 DP DN VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.061 as=0.061 pd=0.71 ps=0.71
+xns4 DP DN VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.061 as=0.061 pd=0.71 ps=0.71
+xns5 DP DN VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.061 pd=1.42 ps=0.71
 
 * p-well to deep n-well, shared with the NOR pull-downs, estimated until drawn
 cw_pwell VDDG VDD 30f
