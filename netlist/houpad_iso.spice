@@ -18,8 +18,8 @@ xng VDDG ENB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1
 * clamp, NAND(EN, READY)
 xpa CLAMP EN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, no timing on disable
 xpr CLAMP READY VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; L = 1 um, weaker against the NMOS stack while READY is part-way up
-xna CLAMP EN na VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; L = 0.5 um, CLAMP must fall quickly at ss_cold
-xnr na READY VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; as xna
+xna CLAMP EN na VDDG sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; in the biased p-well, small so READY rises fast
+xnr na READY VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as xna
 
 * DN switches one inverter ahead of DP, so each NOR also takes the other output and
 * cannot rise before it has fallen.

@@ -1,18 +1,25 @@
 * HOUPAD release gate
 .subckt houpad_ready PADI XN DP DN CLAMP READY VDDG VDD VSS
 
-* VDDG level detector
-* LOWG comes from VDD, so it is defined while VDDG is still low. READY cannot rise
-* before LOWG falls, which needs VDDG close to the full supply.
-xpg LOWG VDDG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; strong against xng, so LOWG falls late
-xng LOWG VDDG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, leaks little in power-down with xpg on
+* Every NMOS here but xng sits in the driver's p-well on VDDG, for the same forward body
+* bias (about ten times the current at ss_cold). In power-down VDDG is at 0 V, so the
+* pull-downs on READY still hold it low.
 
-* Every PMOS from here on is L = 0.5. At ff, 0.38 V, 70 C an L = 0.35 LVT PMOS with its gate
-* at its source still carries 55 nA, as much as a 0.42/1 NMOS fully on, and READY never set.
+* VDDG level detector
+* LOWG comes from VDD, so it is defined while VDDG is still low. It holds READY low until
+* VDDG passes about 60 % of the supply at ss_cold (70 % at tt, 77 % at ff_hot). Above that
+* VALID alone keeps the latch from setting on a half-risen domain.
+xpg LOWG VDDG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; wide against the biased xng, which keeps the trip near 60 %
+xng LOWG VDDG VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, leaks little in power-down with xpg on
+
+* The PMOS are L = 0.5 um except in VALID. At ff, 0.38 V, 70 C an L = 0.35 LVT PMOS with its
+* gate at its source still carries 55 nA, as much as a 0.42/1 NMOS fully on in the substrate,
+* and READY once never set. A biased 0.42/0.5 NMOS carries 400 nA there, so VALID can take
+* the faster L = 0.35 PMOS, and an invalid pattern leaves VALID below 50 mV.
 
 * release flag, RELEASE = not CLAMP
-xprl RELEASE CLAMP VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum width
-xnrl RELEASE CLAMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, L = 1 for drive at ss_cold
+xprl RELEASE CLAMP VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnrl RELEASE CLAMP VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Preset the latch while clamped. With the pad low, XN is pulled up from the first moment
 * VDDG rises, so the Schmitt trigger powers up in the pad's state and READY never sees
@@ -29,11 +36,11 @@ xnc2 CHECK XN chk2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 
 xnc3 chk2 DP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as xnc1
 
 * VALID = NOT(CHECK OR (DN AND (XN OR DP)))
-xpv1 val1 XN VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as xpc1
-xpv2 val2 DP val1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as xpc1
-xpv3 val2 DN VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as xpc1
-xpv4 VALID CHECK val2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as xpc1
-xnv1 VALID CHECK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; wider, CHECK is the common case
+xpv1 val1 XN VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as xpc1
+xpv2 val2 DP val1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as xpc1
+xpv3 val2 DN VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as xpc1
+xpv4 VALID CHECK val2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; wider, off XN, DN and DP
+xnv1 VALID CHECK VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnv2 VALID DN val3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as xnc1
 xnv3 val3 XN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as xnc1
 xnv4 val3 DP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as xnc1
@@ -41,9 +48,14 @@ xnv4 val3 DP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd
 * Hold READY once set, so the invalid patterns on each pad edge never reach CLAMP
 xpl1 lat1 VALID VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum width
 xpl2 NREADY READY lat1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum width
-xnl1 NREADY VALID VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sets NREADY against the keeper
-xnl2 NREADY READY VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; keeper only
-xpo1 rdy1 LOWG VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum width, in series with xpo2
-xpo2 READY NREADY rdy1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum width, READY only drives the NAND
-xno READY NREADY VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; holds READY low until set
+xnl1 NREADY VALID VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small, VALID rises through a stack of three
+xnl2 NREADY READY VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; keeper only
+
+* READY = NOR(LOWG, NREADY)
+* xno1 drives READY low for as long as LOWG is high, which covers power-down and the start
+* of every enable. Left floating there, READY kept whatever level gmin or leakage gave it.
+xpo1 rdy1 LOWG VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; wide, READY drives the NAND from 0 V
+xpo2 READY NREADY rdy1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as xpo1
+xno1 READY LOWG VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xno2 READY NREADY VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends houpad_ready
