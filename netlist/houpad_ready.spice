@@ -1,9 +1,10 @@
 * HOUPAD release gate
 .subckt houpad_ready PADI XN DP DN CLAMP READY VDDG VDD VSS
 
-* Every NMOS here but xng sits in the driver's p-well on VDDG, for the same forward body
-* bias (about ten times the current at ss_cold). In power-down VDDG is at 0 V, so the
-* pull-downs on READY still hold it low.
+* Every NMOS whose gate is not XN, DN or DP sits in the driver's p-well on VDDG, for the
+* same forward body bias (about ten times the current at ss_cold). In power-down VDDG is at
+* 0 V, so the pull-downs on READY still hold it low. The NMOS on XN, DN and DP stay in the
+* substrate, because biased they slowed the delay testbench by 25 ns at ss_cold.
 
 * VDDG level detector
 * LOWG comes from VDD, so it is defined while VDDG is still low. It holds READY low until
