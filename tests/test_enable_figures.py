@@ -1,0 +1,53 @@
+"""The enable testbench on stand-ins whose outputs settle at known times after each enable."""
+
+import pytest
+
+from benchrun import ROOT, run_bench
+
+CASES = ROOT / "tests/cases"
+
+
+def figures_of(case, folder):
+    code, figures = run_bench("enable", CASES / f"{case}.spice", folder, kit=False)
+    assert code == 0
+    return {name: float(value) for name, value in figures.items()}
+
+
+def test_pad_high_at_first_enable_is_worst(tmp_path):
+    figures = figures_of("enable_high_first", tmp_path)
+    assert figures["settle_high_us"] == pytest.approx(3.2, abs=0.03)
+    assert figures["settle_low_us"] == pytest.approx(2.0, abs=0.03)
+    assert figures["settle_first_us"] == pytest.approx(3.2, abs=0.03)
+    assert figures["settle_second_us"] == pytest.approx(1.2, abs=0.03)
+    assert figures["settle_us"] == pytest.approx(3.2, abs=0.03)
+    assert figures["glitches"] == 0
+
+
+def test_pad_low_at_second_enable_is_worst(tmp_path):
+    figures = figures_of("enable_low_second", tmp_path)
+    assert figures["settle_high_us"] == pytest.approx(1.5, abs=0.03)
+    assert figures["settle_low_us"] == pytest.approx(3.6, abs=0.03)
+    assert figures["settle_first_us"] == pytest.approx(2.0, abs=0.03)
+    assert figures["settle_second_us"] == pytest.approx(3.6, abs=0.03)
+    assert figures["settle_us"] == pytest.approx(3.6, abs=0.03)
+    assert figures["glitches"] == 0
+
+
+def test_pulses_are_counted(tmp_path):
+    figures = figures_of("enable_glitch", tmp_path)
+    assert figures["glitches_first"] == 0
+    assert figures["glitches_second"] == 2
+    assert figures["glitches"] == 2
+    assert figures["settle_low_us"] == pytest.approx(2.0, abs=0.03)
+
+
+def test_clamped_outputs_never_settle(tmp_path):
+    figures = figures_of("enable_stuck", tmp_path)
+    assert figures["settle_us"] > 15
+
+
+@pytest.mark.parametrize("case", ["garbled_enable", "no_such_case"])
+def test_broken_input_fails(tmp_path, case):
+    code, figures = run_bench("enable", CASES / f"{case}.spice", tmp_path, kit=False)
+    assert code != 0
+    assert "settle_us" not in figures
