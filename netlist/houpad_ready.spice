@@ -4,7 +4,7 @@
 * Every NMOS whose gate is not XN, DN or DP sits in the driver's p-well on VDDG, for the
 * same forward body bias (about ten times the current at ss_cold). In power-down VDDG is at
 * 0 V, so the pull-downs on READY still hold it low. The NMOS on XN, DN and DP stay in the
-* substrate, because biased they slowed the delay testbench by 25 ns at ss_cold.
+* substrate, because biased they slowed the delay testbench by about 20 ns at ss_cold.
 
 * VDDG level detector
 * LOWG comes from VDD, so it is defined while VDDG is still low. It holds READY low until
@@ -13,10 +13,9 @@
 xpg LOWG VDDG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; wide against the biased xng, which keeps the trip near 60 %
 xng LOWG VDDG VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, leaks little in power-down with xpg on
 
-* The PMOS are L = 0.5 um except in VALID. At ff, 0.38 V, 70 C an L = 0.35 LVT PMOS with its
-* gate at its source still carries 55 nA, as much as a 0.42/1 NMOS fully on in the substrate,
-* and READY once never set. A biased 0.42/0.5 NMOS carries 400 nA there, so VALID can take
-* the faster L = 0.35 PMOS, and an invalid pattern leaves VALID below 50 mV.
+* Every PMOS is L = 0.5 um but xpv4. At ff, 0.38 V, 70 C an L = 0.35 LVT PMOS with its gate
+* at its source still carries 55 nA, as much as a 0.42/1 NMOS fully on, and READY once never
+* set. xpv4 is off only while CHECK is high, and then the biased xnv1 holds VALID down.
 
 * release flag, RELEASE = not CLAMP
 xprl RELEASE CLAMP VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -37,9 +36,9 @@ xnc2 CHECK XN chk2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 
 xnc3 chk2 DP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as xnc1
 
 * VALID = NOT(CHECK OR (DN AND (XN OR DP)))
-xpv1 val1 XN VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as xpc1
-xpv2 val2 DP val1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as xpc1
-xpv3 val2 DN VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as xpc1
+xpv1 val1 XN VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as xpc1
+xpv2 val2 DP val1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as xpc1
+xpv3 val2 DN VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as xpc1
 xpv4 VALID CHECK val2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; wider, off XN, DN and DP
 xnv1 VALID CHECK VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnv2 VALID DN val3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as xnc1
