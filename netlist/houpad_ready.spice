@@ -13,8 +13,9 @@
 xpg LOWG VDDG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; wide against the biased xng, which keeps the trip near 60 %
 xng LOWG VDDG VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, leaks little in power-down with xpg on
 
-* Every PMOS of the gates is L = 0.5 um. At ff, 0.38 V, 70 C an L = 0.35 LVT PMOS with its gate at its
-* source still carries 55 nA, as much as a 0.42/1 NMOS fully on, and READY once never set.
+* Every PMOS of the gates is L = 0.5 um. At ff, 0.38 V, 70 C an L = 0.35 LVT PMOS with its
+* gate at its source still carries 55 nA, as much as a 0.42/1 NMOS fully on, and READY once
+* never set.
 
 * release flag, RELEASE = not CLAMP
 xprl RELEASE CLAMP VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
