@@ -33,12 +33,20 @@ def test_pad_low_at_second_enable_is_worst(tmp_path):
     assert figures["glitches"] == 0
 
 
-def test_pulses_are_counted(tmp_path):
+def test_pulses_at_second_enable_are_counted(tmp_path):
     figures = figures_of("enable_glitch", tmp_path)
     assert figures["glitches_first"] == 0
     assert figures["glitches_second"] == 2
     assert figures["glitches"] == 2
     assert figures["settle_low_us"] == pytest.approx(2.0, abs=0.03)
+
+
+def test_pulse_at_first_enable_is_counted(tmp_path):
+    figures = figures_of("enable_glitch_first", tmp_path)
+    assert figures["glitches_first"] == 1
+    assert figures["glitches_second"] == 0
+    assert figures["glitches"] == 1
+    assert figures["settle_us"] == pytest.approx(1.0, abs=0.03)
 
 
 def test_clamped_outputs_never_settle(tmp_path):
