@@ -11,5 +11,6 @@ The well junctions raise the tt power from 2.34 to 4.03 nW. The vertical bipolar
 | first cut | 8.53 |
 | header and driver wells biased | 4.32 |
 | with the present Schmitt trigger | 1.62 |
+| 0.42 um fingers, NOR pull-ups biased (note on delay under mismatch) | 1.32 |
 
 Run: `signoff sim signoff/houpad.toml delay --corner ss_cold` (schematic).

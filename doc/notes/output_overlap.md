@@ -8,6 +8,7 @@ At ff, 0.38 V, 70 C an L = 0.35 LVT PMOS still carries about 55 nA with its gate
 |---|---|---|---|
 | 0.42/0.35, 1.5/0.35 | 1.47 | 118 mV | 152 mV |
 | 0.42/0.5, 1.5/0.35 | 2.41 | 43 mV | 65 mV |
-| 1.5/0.5, 2.5/0.35 (kept) | 1.62 | 51 mV | 74 mV |
+| 1.5/0.5, 2.5/0.35 | 1.62 | 51 mV | 74 mV |
+| 1/0.5 in an n-well on VSS, 8 x 0.42/0.5 (kept) | 1.32 | 66 mV | 78 mV |
 
 Runs: `signoff sim signoff/houpad.toml delay --corner ss_cold`, and the peak of the lower output from the delay deck at `--corner ff_hot --at vdd=0.38 --at temp=70 --samples 20 --seed 3`, re-run with the peak printed (schematic).
