@@ -5,7 +5,8 @@ The plan was reviewed once before any design work, by reading the specification,
 the locked rows, with hand calculation and the kit's model cards but no simulation. Each finding
 below was fixed in the plan before the circuits were drawn up, and none of them eased a limit of
 the specification. A second reading of the plan later added two more cases (S1 and S2), which we
-checked by simulation.
+checked by simulation. A reading of the as-built netlists, testbenches and notes, with a few
+mismatch runs, added four more (A1 to A4).
 
 The last column says which test or run covers the finding. "Now" means it runs in CI today,
 "later" means it comes with a part that is not built yet and is listed in ``signoff/pending``.
@@ -119,16 +120,61 @@ The last column says which test or run covers the finding. "Now" means it runs i
        100 mismatch samples keep both states there and at ss, 0.38 V, 70 C (seed 3).
      - Now: project rows ``ref_hold`` (20 samples at ss_cold and ff_hot, 0.38 V, 70 C, met) and
        ``function_low_hot`` (met).
+   * - A1
+     - Nothing drove READY in power-down. Its pull-up hangs from VDDG and its only pull-down was
+       gated by NREADY, which is low while disabled. The enable testbench started where gmin held
+       READY at 0.27 V, above the NAND threshold. From 0 V, where leakage leaves it in silicon,
+       enable took 8.18 us at ss_cold.
+     - blocker
+     - Fixed. READY = NOR(LOWG, NREADY), so LOWG holds it low in power-down and through the
+       VDDG ramp. A wider READY pull-up and release NMOS in the biased p-well bring the release
+       back to 2.81 us at ss_cold (2.44 us with READY started at VDD, 2.81 us from 0 V, scratch
+       runs with ``.ic``). The testbench enables a second time after 25 us of power-down and
+       judges the worse enable.
+     - Now: ``enable_time``, ``enable_glitches`` and ``enable_mismatch``. The ``.ic`` runs are
+       scratch runs, recorded in the note on READY in power-down.
+   * - A2
+     - At the skewed process files the REF hold window moves away from VDD/2. The PDK's sf file
+       moves the LVT PMOS threshold by 149 mV and the NMOS by 27 mV the other way (fs the
+       reverse), far beyond the 16 mV that the case assumed, so at sf and fs the latch loses a
+       state or its width at 0.38 V, 70 C and at 0.45 V, 0 C.
+     - major
+     - Still open, listed in ``signoff/pending``. Every switching point and hold edge is a ratio
+       of a PMOS of one inverter to an NMOS of the other, and sf and fs move it in opposite
+       directions, so no resizing helps both. A replica bias of the Schmitt trigger's wells from
+       REF mended sf in scratch runs but not fs, and would be an architecture change. sf and fs
+       are outside the specification's corners.
+     - Recorded run ``make char-crossings`` (note on the crossings), outside CI.
+   * - A3
+     - LOWG falls at about 57 % of VDDG at ss_cold, not near VDD as the comments said, so VALID
+       alone guards the upper part of the VDDG ramp.
+     - minor
+     - Comments corrected. xng moved into the biased p-well and xpg widened to 2/0.5, which
+       keeps the trip near 60 % at ss_cold and 77 % at ff_hot and lets LOWG fall 0.1 us after
+       VDDG reaches 90 %.
+     - Now: ``enable_mismatch`` (20 samples at ss_cold).
+   * - A4
+     - Twenty samples at ss_cold gave settle_us from 2.65 to 8.81 us and tpd_us from 1.44 to
+       2.05 us. The slow enables were READY left low by the operating point (A1). The slow delays
+       came from minimum driver devices and a weak cross-coupled NOR pull-up.
+     - major
+     - Fixed. A1's fix for the enable. Driver stages of 0.42 um fingers and NOR pull-ups in an
+       n-well on VSS, forward biased only while enabled, for the delay. The worst of 20 samples is
+       3.30 us for the enable and 1.69 us for the delay (schematic, default seed).
+     - Now: project rows ``enable_mismatch`` and ``delay_mismatch`` (20 samples, ss_cold).
 
 Later changes
 -------------
 
-Two changes came after both readings and have not been through such a review. The header's
-n-well is tied to ENB and the driver NMOS and NOR pull-downs sit in a p-well tied to VDDG, so
-both are forward biased while the stage is enabled and return to zero bias in power-down. The
-kit's MOSFET models were fitted with reverse body bias, so these figures are an extrapolation,
-and the vertical bipolars of the two wells were bounded with the kit's bipolar models (see the
-note on the delay at ss_cold). The second made the XP side a copy of the XN side, with a
-stronger feedback, to centre the window on REF (see the note on the hysteresis centre at fast,
-low supply and hot). It narrows the REF hold window that case S2 is about, and the project rows
-``ref_hold``, ``function_low_hot`` and ``inband_low_hot`` cover it.
+Three changes came after the readings of the plan. The header's n-well is tied to ENB, the
+driver NMOS, the NOR D-input pull-downs and most release-logic NMOS sit in a p-well tied to
+VDDG, and the NOR pull-ups sit in an n-well tied to VSS, so all three are forward biased while
+the stage is enabled and return to zero bias in power-down. The kit's MOSFET models were fitted
+with reverse body bias, so these figures are an extrapolation. The vertical bipolars of the
+first two wells were bounded with the kit's bipolar models (see the note on the delay at
+ss_cold), and the PNP of the VSS well is not bounded yet. The second change made the XP side a
+copy of the XN side, with a stronger feedback, to centre the window on REF (see the note on the
+hysteresis centre at fast, low supply and hot). It narrows the REF hold window that cases S2
+and A2 are about, and the project rows ``ref_hold``, ``function_low_hot`` and
+``inband_low_hot`` cover it at the specification's corners. The third made READY a NOR with
+LOWG (case A1).

@@ -13,23 +13,19 @@ def figures_of(case, folder):
     return {name: float(value) for name, value in figures.items()}
 
 
-def test_pad_high_at_first_enable_is_worst(tmp_path):
-    figures = figures_of("enable_high_first", tmp_path)
-    assert figures["settle_high_us"] == pytest.approx(3.2, abs=0.03)
-    assert figures["settle_low_us"] == pytest.approx(2.0, abs=0.03)
-    assert figures["settle_first_us"] == pytest.approx(3.2, abs=0.03)
-    assert figures["settle_second_us"] == pytest.approx(1.2, abs=0.03)
-    assert figures["settle_us"] == pytest.approx(3.2, abs=0.03)
-    assert figures["glitches"] == 0
+# settle_high_us, settle_low_us, settle_first_us, settle_second_us, settle_us
+KNOWN = {
+    "enable_high_first": (3.2, 2.0, 3.2, 1.2, 3.2),
+    "enable_low_second": (1.5, 3.6, 2.0, 3.6, 3.6),
+}
+NAMES = ("settle_high_us", "settle_low_us", "settle_first_us", "settle_second_us", "settle_us")
 
 
-def test_pad_low_at_second_enable_is_worst(tmp_path):
-    figures = figures_of("enable_low_second", tmp_path)
-    assert figures["settle_high_us"] == pytest.approx(1.5, abs=0.03)
-    assert figures["settle_low_us"] == pytest.approx(3.6, abs=0.03)
-    assert figures["settle_first_us"] == pytest.approx(2.0, abs=0.03)
-    assert figures["settle_second_us"] == pytest.approx(3.6, abs=0.03)
-    assert figures["settle_us"] == pytest.approx(3.6, abs=0.03)
+@pytest.mark.parametrize("case", KNOWN)
+def test_worst_pad_state_and_enable(tmp_path, case):
+    figures = figures_of(case, tmp_path)
+    for name, expected in zip(NAMES, KNOWN[case]):
+        assert figures[name] == pytest.approx(expected, abs=0.03), name
     assert figures["glitches"] == 0
 
 

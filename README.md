@@ -2,7 +2,7 @@
 
 HOUPAD is a hard input-pad macro for SKY130 implantable chips. It brings a 0.4 V wake or data line from a bond pad into the always-on domain. The pad passes through a dual-diode ESD network with a poly series resistor, then into a fully differential Schmitt trigger built only from CMOS inverters, whose hysteresis is centred on the REF pin. Both output polarities leave the macro through NOR gates that hold them low while the stage is powered down by its PMOS header. It runs from 0.38 to 0.45 V over 0 to 70 C.
 
-The Schmitt trigger follows the pseudo-differential inverter circuit of Bastan, Fazel, Nejati and Amiri ("0.4-V Ultra-low-voltage Pseudo-differential CMOS Schmitt Trigger Based on Digital Inverter", sections 2 and 3). An input inverter drives XN from the pad and a reference inverter drives XP from REF, and a cross-coupled inverter pair across XN and XP adds the positive feedback. Both outputs are taken from XN, because XP moves slowly at the slow corner. The reference inverter and the feedback into XP are copies of the input inverter and the feedback into XN, so the two sides drift together and the centre of the window stays within about 20 mV of REF (from -20.0 to +18.5 mV) at every corner, supply and temperature point of the hysteresis testbench (`signoff sim signoff/houpad.toml hysteresis --corner tt,ss_cold,ff_hot --samples 0 --at vdd=0.38,0.40,0.45 --at temp=0,27,70`, schematic). At ss_cold XP latches several microseconds after the outputs have switched, which raises the lower switching point for that time (see the note on XP settling).
+The Schmitt trigger follows the pseudo-differential inverter circuit of Bastan, Fazel, Nejati and Amiri ("0.4-V Ultra-low-voltage Pseudo-differential CMOS Schmitt Trigger Based on Digital Inverter", sections 2 and 3). An input inverter drives XN from the pad and a reference inverter drives XP from REF, and a cross-coupled inverter pair across XN and XP adds the positive feedback. Both outputs are taken from XN, because XP moves slowly at the slow corner. The reference inverter and the feedback into XP are copies of the input inverter and the feedback into XN, so the two sides drift together and the centre of the window stays within about 20 mV of REF (from -20.2 to +18.6 mV) at every corner, supply and temperature point of the hysteresis testbench (`signoff sim signoff/houpad.toml hysteresis --corner tt,ss_cold,ff_hot --samples 0 --at vdd=0.38,0.40,0.45 --at temp=0,27,70`, schematic). At ss_cold XP latches several microseconds after the outputs have switched, which raises the lower switching point for that time (see the note on XP settling).
 
 ## Block diagram
 
@@ -21,14 +21,14 @@ The Schmitt trigger follows the pseudo-differential inverter circuit of Bastan, 
  EN ----------------------------------------------------------------+
 ```
 
-READY (not drawn) watches XN, DN and DP and releases CLAMP once VDDG is up and the three show a valid state. While the outputs are clamped it also presets XN from PADI, so the latch powers up in the pad's state. The header and the driver NMOS sit in wells that are forward biased only while the stage is enabled.
+READY (not drawn) watches XN, DN and DP and releases CLAMP once VDDG is up and the three show a valid state. It is a NOR with LOWG, a VDDG level detector fed from VDD, so it is held low in power-down and at the start of every enable. While the outputs are clamped it also presets XN from PADI, so the latch powers up in the pad's state. The header, the driver and release NMOS and the NOR pull-ups sit in wells that are forward biased only while the stage is enabled.
 
 | Block | File | Role |
 |---|---|---|
 | houpad_esd | netlist/houpad_esd.spice | primary diodes to VDD and VSS, res_high_po series resistor, secondary diodes at PADI |
 | houpad_schmitt | netlist/houpad_schmitt.spice | input and reference inverters, cross-coupled pair |
 | houpad_driver | netlist/houpad_driver.spice | DN = not XN, DP = XN, NMOS in a p-well tied to VDDG for forward body bias while enabled |
-| houpad_ready | netlist/houpad_ready.spice | READY, released once VDDG is up and DN and DP show a valid level; presets XN from PADI while the outputs are clamped |
+| houpad_ready | netlist/houpad_ready.spice | READY, held low by LOWG until VDDG is up and released once XN, DN and DP show a valid level, and the XN preset from PADI while the outputs are clamped |
 | houpad_header | netlist/houpad_header.spice | PMOS power-down header, VDD to VDDG, in an n-well tied to ENB so that it is forward biased only while enabled |
 | houpad_iso | netlist/houpad_iso.spice | ENB, CLAMP and the two isolating NOR gates |
 | houpad_core | netlist/houpad_core.spice | every block but the ESD, the part that will be drawn |
@@ -78,7 +78,7 @@ make          # runs every sign-off configuration and prints the results table
 make test     # what CI runs: pytest, then signoff run on each configuration, then signoff/pending
 ```
 
-`make char-schmitt` and `make char-header` repeat the two characterisation runs behind the Schmitt trigger and header sizes. They are not part of CI, and their results are recorded in doc/notes/.
+`make char-schmitt` and `make char-header` repeat the two characterisation runs behind the Schmitt trigger and header sizes, and `make char-crossings` runs the testbenches at the crossings of process, supply, temperature and passives outside the three sign-off corners (char/crossings.toml), with the skewed process files. They are not part of CI, and their results are recorded in doc/notes/.
 
 Figures that do not meet the specification yet, and parts that are not built yet, are listed in signoff/pending with their reason and best figure. CI prints that list after every run.
 
