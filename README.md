@@ -46,28 +46,30 @@ READY (not drawn) watches XN, DN and DP and releases CLAMP once VDDG is up and t
 
 ## Results
 
-The figures below come from the whole sign-off run (`signoff run signoff/houpad.toml`) on the schematic netlists, with estimated wire loads on the core and no extracted layout yet. A row that the specification sets at one corner has a figure at that corner only. Hysteresis widths span the nine supply and temperature points of each corner, and ref_hold counts the mismatch samples (at 0.38 V and 70 C) that keep both latch states. The two rows ending in low_hot are the project's own and run at ff, 0.38 V, 70 C.
+The figures below come from the whole sign-off run (`signoff run signoff/houpad.toml`, as CI runs it) on the schematic netlists, with estimated wire loads on the core and no extracted layout yet. A row that the specification sets at one corner has a figure at that corner only. Hysteresis widths span the nine supply and temperature points of each corner, the mismatch rows give the worst of their samples (default seed), and ref_hold counts the samples (at 0.38 V and 70 C) that keep both latch states. The rows after powerdown_outputs_low are the project's own. The two ending in low_hot run at ff, 0.38 V, 70 C, and the two ending in mismatch run 20 samples at ss_cold.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | function_typ | max 0 | 0 |  |  | met |
 | function | max 0 | 0 | 0 | 0 | met |
-| hysteresis_width | 50 to 250 mV | 98.8 to 239 | 122 to 232 | 61.8 to 224 | met |
+| hysteresis_width | 50 to 250 mV | 98.3 to 239 | 121 to 232 | 59.4 to 223 | met |
 | mismatch_yield | min 0.99 |  | 1 |  | met |
-| offset_sigma | max 15 mV | 6.63 |  |  | met |
-| delay | max 2 us |  | 1.62 |  | met |
-| enable_time | max 5 us |  | 2.93 |  | met |
+| offset_sigma | max 15 mV | 6.64 |  |  | met |
+| delay | max 2 us |  | 1.32 |  | met |
+| enable_time | max 5 us |  | 2.81 |  | met |
+| active_power | max 40 nW | 9.15 |  |  | met |
+| powerdown_current | max 5 nA |  |  | 3.76 | met |
+| powerdown_outputs_low | max 10 % |  |  | 0.000026 | met |
 | enable_glitches | max 0 | 0 | 0 | 0 | met |
-| active_power | max 40 nW | 6.81 |  |  | met |
-| powerdown_current | max 5 nA |  |  | 3.78 | met |
-| powerdown_outputs_low | max 10 % |  |  | 0.000125 | met |
 | inband_hold | max 0 | 0 | 0 | 0 | met |
 | ref_hold | min 1 every sample |  | 20 of 20 | 20 of 20 | met |
 | function_low_hot | max 0 |  |  | 0 | met |
 | inband_low_hot | max 0 |  |  | 0 | met |
-| centre_tracking | max 20 (stretch) mV | 25.7 |  |  | missed (stretch) |
+| enable_mismatch | max 5 us |  | 3.30 |  | met |
+| delay_mismatch | max 2 us |  | 1.69 |  | met |
+| centre_tracking | max 20 (stretch) mV | 25.1 |  |  | missed (stretch) |
 
-centre_tracking is a stretch row and gates nothing. The model rows (model_utp, model_ltp) have no testbench yet and stand in signoff/pending with the parts that are not built.
+centre_tracking is a stretch row and gates nothing. The model rows (model_utp, model_ltp) have no testbench yet and stand in signoff/pending with the parts that are not built. The crossings outside the three sign-off corners are recorded in the note on the crossings. Every crossing of slow and fast process passes, but at the PDK's skewed process files (sf and fs) the Schmitt trigger loses its hysteresis, which is listed in signoff/pending.
 
 ## Building and testing
 
