@@ -11,6 +11,6 @@ Both driver stages now use 0.42 um fingers, which give the most current per um2 
 | tpd_us, nominal | 1.62 | 1.32 |
 | tpd_us, worst of 20 | 2.05 | 1.69 |
 
-The slowest samples are now set by the XN rise. With 40 fF more on XN and 25 fF on DN and DP, a scratch run gave 2.76 us, so the drawn core must keep those nets short. The vertical PNP of the VSS well is not bounded yet, and its junctions take the active power at ff_hot to 570 nW (9.2 nW at tt).
+The stage timings, the overlap and the loaded run below are from the netlists before the READY rework, and the tpd rows from the sign-off run after it. The slowest samples are now set by the XN rise. With 40 fF more on XN and 25 fF on DN and DP, a scratch run gave 2.76 us, so the drawn core must keep those nets short. The vertical PNP of the VSS well is not bounded yet, and its junctions take the active power at ff_hot to 570 nW (9.2 nW at tt).
 
 Runs: `signoff sim signoff/houpad.toml delay --corner ss_cold --samples 20`, `power --corner tt,ff_hot` and scratch copies with inner probes (schematic).
