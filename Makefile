@@ -4,11 +4,25 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NAMES := $(basename $(notdir $(CONFIGS)))
 
-.PHONY: all signoff results test pytest clean
+.PHONY: all layout picture signoff results test pytest clean
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout/houpad_core.gds
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
 all: signoff results
 
-signoff:
+# Magic reloads stale .mag files, so the core is drawn in an empty folder every time
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/houpad_core.tcl </dev/null >magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@test -s $(LAYOUT) || { tail -20 build/layout/magic.log; echo "no $(LAYOUT)"; exit 1; }
+
+picture: layout
+	$(PYTHON_KLAYOUT) layout/picture.py $(LAYOUT) doc/houpad_core_layout.png
+
+signoff: layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 results:

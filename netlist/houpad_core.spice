@@ -11,17 +11,4 @@ xschmitt PADI REF XN XP VDDG VDD VSS houpad_schmitt
 xdriver XN DN DP VDDG VDD VSS houpad_driver
 xready PADI XN DP DN CLAMP READY VDDG VDD VSS houpad_ready
 xiso EN READY DP DN OUTP OUTN ENB CLAMP VDDG VDD VSS houpad_iso
-
-* estimated wire loads, removed once the core is drawn
-cw_padi PADI VSS 2f
-cw_xn XN VSS 1f
-cw_xp XP VSS 1f
-cw_dn DN VSS 1f
-cw_dp DP VSS 1f
-cw_vddg VDDG VSS 3f
-cw_ready READY VSS 1f
-cw_enb ENB VSS 1f
-cw_clamp CLAMP VSS 1f
-cw_outp OUTP VSS 2f
-cw_outn OUTN VSS 2f
 .ends houpad_core

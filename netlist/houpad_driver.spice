@@ -30,8 +30,4 @@ xns2 DP DN VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.061 as=0.061 p
 xns3 DP DN VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.061 as=0.061 pd=0.71 ps=0.71
 xns4 DP DN VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.061 as=0.061 pd=0.71 ps=0.71
 xns5 DP DN VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.061 pd=1.42 ps=0.71
-
-* p-well to deep n-well, shared with the NOR pull-downs and the release NMOS, estimated until
-* drawn. Doubled to 60 fF it moves the enable time at ss_cold by under 0.1 us.
-cw_pwell VDDG VDD 30f
 .ends houpad_driver

@@ -8,8 +8,7 @@ xne2 ENB EN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 
 xne3 ENB EN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as xne1
 
 * ENB also drives the header's n-well, and its NMOS must sink the well junction current
-* while enabled (about 40 nA at ff_hot). The well capacitance is an estimate until drawn.
-cw_nwell ENB VSS 20f
+* while enabled (about 40 nA at ff_hot).
 
 * Discharge VDDG while disabled. Left floating, the gated nodes sit near VDDG and READY
 * would take the stale DN for a valid level at the next enable.
