@@ -1,0 +1,182 @@
+# HOUPAD core layout, drawn in Magic from the kit's device generators
+
+set here [file dirname [file normalize [info script]]]
+source $here/common.tcl
+foreach part {schmitt drviso readyhdr} {
+    source $here/part_$part.tcl
+}
+
+# Via from metal2 to metal3, centred, painted after its metals so that they keep it
+proc core_via2 {x y} {
+    r metal2 [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
+    r metal3 [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]
+    r via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
+}
+
+# Via from metal3 to metal4, centred
+proc core_via3 {x y} {
+    r metal3 [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]
+    r metal4 [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]
+    r via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
+}
+
+# Via from metal2 to metal4, the two cuts side by side
+proc core_stack {x y} {
+    core_via2 $x $y
+    core_via3 $x [expr {$y + 130}]
+    r metal3 [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 180}]
+}
+
+# Minimum-width wire along a list of corner points
+proc core_wire {layer width points} {
+    set half [expr {$width / 2}]
+    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
+        if {$x2 eq ""} break
+        r $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+            [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+    }
+}
+
+# Centre of a block's port, in core coordinates
+proc core_port {block net} {
+    global port origin
+    lassign $port($block,$net) x1 y1 x2 y2
+    lassign $origin($block) dx dy
+    return [list [expr {($x1 + $x2) / 2 + $dx}] [expr {($y1 + $y2) / 2 + $dy}]]
+}
+
+proc draw_houpad_core {} {
+    global port origin
+
+    # Blocks, each from its own procedure
+    foreach block {houpad_schmitt houpad_drviso houpad_readyhdr} {
+        load $block -force
+        draw_$block
+    }
+    load houpad_core -force
+
+    # Block ports as drawn (internal units, block origin)
+    array set port {
+        houpad_schmitt,XN       {4028 5155 4148 5275}
+        houpad_schmitt,PADI     {3134 5155 3254 5275}
+        houpad_schmitt,REF      {40 4975 160 5095}
+        houpad_schmitt,VDD      {0 4795 4188 4915}
+        houpad_schmitt,VDDG     {0 2798 4188 2918}
+        houpad_schmitt,VSS      {0 20 4188 140}
+        houpad_drviso,XN        {0 3830 120 3950}
+        houpad_drviso,DN        {1265 4670 1385 4790}
+        houpad_drviso,DP        {2865 4670 2985 4790}
+        houpad_drviso,READY     {3461 4670 3581 4790}
+        houpad_drviso,CLAMP     {4191 4670 4311 4790}
+        houpad_drviso,ENB       {4960 4670 5080 4790}
+        houpad_drviso,OUTN      {1487 0 1607 120}
+        houpad_drviso,OUTP      {2771 0 2891 120}
+        houpad_drviso,EN        {5382 0 5502 120}
+        houpad_drviso,VDD       {0 4490 5842 4610}
+        houpad_drviso,VDDG      {0 4310 5842 4430}
+        houpad_drviso,VSS       {0 3280 5245 3400}
+        houpad_readyhdr,PADI    {240 0 360 150}
+        houpad_readyhdr,XN      {1230 0 1350 332}
+        houpad_readyhdr,DN      {2000 0 2120 332}
+        houpad_readyhdr,DP      {2770 0 2890 332}
+        houpad_readyhdr,CLAMP   {3835 0 3955 150}
+        houpad_readyhdr,READY   {4607 0 4727 150}
+        houpad_readyhdr,ENB     {7040 0 7160 150}
+        houpad_readyhdr,VSS     {20 820 8380 960}
+        houpad_readyhdr,VDDG    {20 2260 8380 2460}
+        houpad_readyhdr,VDD     {20 2764 8380 2904}
+    }
+
+    # Floorplan
+    # The driver block's deep n-well is 1.9 um inside its left edge, and the kit keeps
+    # every other n-well 4.5 um from it, so the gap to the Schmitt trigger is 2.7 um.
+    set origin(houpad_schmitt) {0 0}
+    set origin(houpad_drviso) {4728 485}
+    set origin(houpad_readyhdr) {2500 5875}
+    foreach block {houpad_schmitt houpad_drviso houpad_readyhdr} {
+        lassign $origin($block) x y
+        box $x $y $x $y
+        getcell $block child 0 0 parent $x $y
+    }
+
+    # Signal routes, metal3 with one metal4 crossing
+    set track(1) 5370
+    set track(2) 5500
+    set track(3) 5630
+    set track(4) 5760
+    set ready_y 5950
+    foreach {block net} {houpad_schmitt XN houpad_schmitt PADI houpad_drviso XN houpad_drviso DN
+            houpad_drviso DP houpad_drviso CLAMP houpad_drviso ENB houpad_drviso OUTN
+            houpad_drviso OUTP houpad_drviso EN} {
+        core_via2 {*}[core_port $block $net]
+    }
+    foreach net {PADI XN DN DP CLAMP ENB} {
+        lassign [core_port houpad_readyhdr $net] x y
+        core_via2 $x $ready_y
+    }
+
+    lassign [core_port houpad_schmitt XN] xs ys
+    lassign [core_port houpad_drviso XN] xd yd
+    lassign [core_port houpad_readyhdr XN] xr yr
+    core_wire metal3 60 [list $xd $yd $xd $ys $xs $ys $xs $track(1) $xr $track(1) $xr $ready_y]
+
+    lassign [core_port houpad_schmitt PADI] xs ys
+    lassign [core_port houpad_readyhdr PADI] xr yr
+    core_wire metal3 60 [list $xs $ys $xs $track(1) $xr $track(1) $xr $ready_y]
+    core_wire metal3 60 [list $xr $track(1) 0 $track(1)]
+    pin PADI metal3 0 [expr {$track(1) - 30}] 120 [expr {$track(1) + 30}]
+
+    foreach net {DN DP CLAMP ENB} level {2 3 4 1} {
+        lassign [core_port houpad_drviso $net] xd yd
+        lassign [core_port houpad_readyhdr $net] xr yr
+        core_wire metal3 60 [list $xd $yd $xd $track($level) $xr $track($level) $xr $ready_y]
+    }
+
+    # READY crosses CLAMP, so it goes over on metal4
+    lassign [core_port houpad_drviso READY] xd yd
+    lassign [core_port houpad_readyhdr READY] xr yr
+    core_stack $xd $yd
+    core_stack $xr $ready_y
+    core_wire metal4 60 [list $xd [expr {$yd + 130}] $xd $track(3) $xr $track(3) $xr [expr {$ready_y + 130}]]
+
+    # Macro pins
+    lassign [core_port houpad_schmitt REF] x y
+    core_via2 $x $y
+    core_wire metal3 60 [list $x $y 0 $y]
+    pin REF metal3 0 [expr {$y - 30}] 120 [expr {$y + 30}]
+    foreach net {OUTN OUTP EN} {
+        lassign [core_port houpad_drviso $net] x y
+        core_wire metal3 60 [list $x $y $x 0]
+        pin $net metal3 [expr {$x - 30}] 0 [expr {$x + 30}] 120
+    }
+
+    # Supply straps on metal4, with a via stack on every rail they join
+    foreach {net x blocks} {
+        VSS 2560 {houpad_schmitt houpad_readyhdr}
+        VDDG 3000 {houpad_schmitt houpad_readyhdr}
+        VDD 3450 {houpad_schmitt houpad_readyhdr}
+        VSS 9100 {houpad_drviso houpad_readyhdr}
+        VDDG 9300 {houpad_drviso houpad_readyhdr}
+        VDD 9500 {houpad_drviso houpad_readyhdr}
+    } {
+        set ys {}
+        foreach block $blocks {
+            lassign [core_port $block $net] cx y
+            core_stack $x $y
+            lappend ys $y [expr {$y + 130}]
+        }
+        r metal4 [expr {$x - 60}] [expr {[lindex [lsort -integer $ys] 0] - 50}] \
+            [expr {$x + 60}] [expr {[lindex [lsort -integer $ys] end] + 50}]
+    }
+    lassign [core_port houpad_schmitt VSS] x y
+    pin VSS metal4 2500 [expr {$y - 40}] 2620 [expr {$y + 40}]
+    lassign [core_port houpad_schmitt VDD] x y
+    pin VDD metal4 3390 [expr {$y - 40}] 3510 [expr {$y + 40}]
+
+    return
+}
+
+draw_houpad_core
+select top cell
+gds write houpad_core.gds
+quit -noprompt
