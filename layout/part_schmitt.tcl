@@ -1,29 +1,5 @@
 # Schmitt trigger block (houpad_schmitt)
 
-# Device kinds: generator, parameters, finger pitch for one and two fingers,
-# half height of the diffusion, poly contact pad rows, pad half width, and the
-# metal2 tracks over the diffusion as {wire bottom, wire top, via bottom, via top}.
-proc schmitt_kind {name} {
-    set kinds {
-        pinv {pfet_01v8_lvt {w 0.9 l 1} 258 258 90 131 177 96 metal1
-              {66 94 42 94} {-14 14 -26 26} {-94 -66 -94 -42}}
-        pfb  {pfet_01v8_lvt {w 0.42 l 1.5} 358 358 42 83 129 146 locali
-              {25 53 1 53} {} {-55 -27 -55 -3}}
-        nfb  {nfet_01v8_lvt {w 2.1 l 0.15} 88 88 210 242 288 29 metal1
-              {79 131 79 131} {-26 26 -26 26} {-131 -79 -131 -79}}
-        nlong {nfet_01v8_lvt {w 2.75 l 0.5} 158 158 275 307 353 46 metal1
-              {111 163 111 163} {-26 26 -26 26} {-163 -111 -163 -111}}
-        nshort {nfet_01v8_lvt {w 2 l 0.15} 88 96 200 232 278 29 metal1
-              {74 126 74 126} {-26 26 -26 26} {-126 -74 -126 -74}}
-    }
-    set fields {type params pitch1 pitch2 diff padlo padhi padhalf gatelayer track1 track2 track3}
-    set result {}
-    foreach field $fields value [dict get $kinds $name] {
-        dict set result $field $value
-    }
-    return $result
-}
-
 # Via1 with the extra 0.03 um enclosure on metal1 and metal2, each either
 # horizontal (h) or vertical (v)
 proc schmitt_via {x y1 y2 {m1 h} {m2 h}} {
@@ -40,374 +16,332 @@ proc schmitt_via {x y1 y2 {m1 h} {m2 h}} {
     }
 }
 
+# li to metal1 contact centred on (x, y)
+proc schmitt_mcon {x y} {
+    r viali [expr {$x - 17}] [expr {$y - 17}] [expr {$x + 17}] [expr {$y + 17}]
+    r metal1 [expr {$x - 23}] [expr {$y - 29}] [expr {$x + 23}] [expr {$y + 29}]
+}
+
 # Tap strip on metal1: n (VDD, inside the well) or p (VSS)
-proc schmitt_tap {kind x1 x2 y {half 41} {metal 29}} {
-    r ${kind}subdiff $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+proc schmitt_tap {kind x1 x2 y} {
+    r ${kind}subdiff $x1 [expr {$y - 41}] $x2 [expr {$y + 41}]
     r ${kind}subdiffcont [expr {$x1 + 24}] [expr {$y - 17}] [expr {$x2 - 24}] [expr {$y + 17}]
     r locali [expr {$x1 + 8}] [expr {$y - 25}] [expr {$x2 - 8}] [expr {$y + 25}]
     r viali [expr {$x1 + 24}] [expr {$y - 17}] [expr {$x2 - 24}] [expr {$y + 17}]
-    r metal1 [expr {$x1 + 12}] [expr {$y - $metal}] [expr {$x2 - 12}] [expr {$y + $metal}]
+    r metal1 [expr {$x1 + 12}] [expr {$y - 29}] [expr {$x2 - 12}] [expr {$y + 29}]
 }
 
-# One row of units, each {instance fingers side}. Side top drains into XN on
-# track 1 and takes its gate from the top bar, side bottom drains into XP on
-# track 3 and takes its gate from the bottom bar, and a dummy is tied to the
-# source net. Every net leaves the row on metal2 at xc +- (half - 40), XN and
-# PADI to the east, XP and REF to the west, the source net both ways. Returns
-# those ends as {net wire_bottom wire_top via_bottom via_top}.
-proc schmitt_row {kind xc yc half units source topnet bottomnet} {
-    set k [schmitt_kind $kind]
-    dict with k {}
-    set gap 112
-    set west [expr {$xc - $half + 40}]
-    set east [expr {$xc + $half - 40}]
-    set exits {}
-
-    # placement
-    set widths {}
-    foreach unit $units {
-        lappend widths [expr {[lindex $unit 1] == 1 ? $pitch1 : 2 * $pitch2}]
+# Gate bar on metal1 from x1 to x2 between y1 and y2, broken around the
+# centre line where the XN and XP spines pass and bridged there in li
+proc schmitt_bar {xc x1 x2 y1 y2} {
+    r metal1 $x1 $y1 [expr {$xc - 165}] $y2
+    r metal1 [expr {$xc + 165}] $y1 $x2 $y2
+    set mid [expr {($y1 + $y2) / 2}]
+    r locali [expr {$xc - 217}] [expr {$mid - 17}] [expr {$xc + 217}] [expr {$mid + 17}]
+    foreach x [list [expr {$xc - 200}] [expr {$xc + 200}]] {
+        r viali [expr {$x - 17}] [expr {$mid - 17}] [expr {$x + 17}] [expr {$mid + 17}]
+        r metal1 [expr {$x - 35}] [expr {$mid - 23}] [expr {$x + 35}] [expr {$mid + 23}]
     }
-    set total [expr {[tcl::mathop::+ {*}$widths] + $gap * ([llength $units] - 1)}]
-    set x [expr {$xc - $total / 2}]
-    set strips {}
-    set pads {}
-    set dummies {}
-    foreach unit $units width $widths {
-        lassign $unit name fingers side
-        set u [expr {$x + $width / 2}]
-        dev $name $type $u $yc {*}$params nf $fingers guard 0
-        if {$fingers == 1} {
-            lappend strips [list [expr {$u - $pitch1 / 2}] source $side left]
-            lappend strips [list [expr {$u + $pitch1 / 2}] [expr {$side eq "dummy" ? "source" : "drain"}] $side right]
-            lappend pads [list $u $side top] [list $u $side bottom]
-            if {$side eq "dummy"} {
-                lappend dummies $u
-            }
+}
+
+# Input PMOS row: two halves of seven fingers, each a dummy at the outer end
+# and three drain-sharing pairs. Letters name the pairs from west to east,
+# A drains XN under PADI and B drains XP under REF.
+proc schmitt_input_row {xc y letters padi_x ref_x vddg_x} {
+    set west [expr {$xc - 1083}]
+    set east [expr {$xc + 1083}]
+    dev xpin_w$y pfet_01v8_lvt $west $y w 0.9 l 1 nf 7 guard 0
+    dev xpin_e$y pfet_01v8_lvt $east $y w 0.9 l 1 nf 7 guard 0
+
+    # strips and fingers of the two halves, pairs from west to east
+    set sources {}
+    set pairs {}
+    for {set k 0} {$k < 3} {incr k} {
+        set drain [expr {$west - 903 + 258 * (2 * $k + 2)}]
+        lappend pairs [list $drain [expr {$drain - 129}] [expr {$drain + 129}]]
+    }
+    for {set k 0} {$k < 3} {incr k} {
+        set drain [expr {$east - 903 + 258 * (2 * $k + 1)}]
+        lappend pairs [list $drain [expr {$drain - 129}] [expr {$drain + 129}]]
+    }
+    foreach k {0 1 3 5 7} {
+        lappend sources [expr {$west - 903 + 258 * $k}]
+    }
+    foreach k {0 2 4 6 7} {
+        lappend sources [expr {$east - 903 + 258 * $k}]
+    }
+
+    # dummies tied to their outer strips
+    set outer [expr {$west - 903}]
+    r metal1 [expr {$outer - 23}] [expr {$y + 90}] [expr {$outer + 33}] [expr {$y + 177}]
+    set outer [expr {$east + 903}]
+    r metal1 [expr {$outer - 33}] [expr {$y + 90}] [expr {$outer + 23}] [expr {$y + 177}]
+
+    # VDDG in the middle, XN above and XP below
+    foreach x $sources {
+        schmitt_via $x [expr {$y - 26}] [expr {$y + 26}] h h
+    }
+    r metal2 [expr {$vddg_x - 32}] [expr {$y - 14}] [expr {[lindex $sources end] + 32}] [expr {$y + 14}]
+    set xn {}
+    set xp {}
+    set padi {}
+    set ref {}
+    foreach pair $pairs letter $letters {
+        lassign $pair drain left right
+        if {$letter eq "A"} {
+            schmitt_via $drain [expr {$y + 42}] [expr {$y + 94}] h h
+            lappend xn $drain
+            lappend padi $left $right
         } else {
-            lappend strips [list [expr {$u - $pitch2}] source $side left]
-            lappend strips [list $u drain $side middle]
-            lappend strips [list [expr {$u + $pitch2}] source $side right]
-            if {$kind eq "nshort"} {
-                # Short fingers get their contacts on alternate sides, so the
-                # left finger is joined to the right one's top contact in poly.
-                r poly [expr {$u - 63}] [expr {$yc + 222}] [expr {$u + 81}] [expr {$yc + 288}]
-                lappend pads [list [expr {$u + $pitch2 / 2}] $side top] [list [expr {$u - $pitch2 / 2}] $side bottom]
-            } else {
-                foreach finger [list [expr {$u - $pitch2 / 2}] [expr {$u + $pitch2 / 2}]] {
-                    lappend pads [list $finger $side top] [list $finger $side bottom]
-                }
-            }
+            schmitt_via $drain [expr {$y - 94}] [expr {$y - 42}] h h
+            lappend xp $drain
+            lappend ref $left $right
         }
-        set x [expr {$x + $width + $gap}]
     }
+    r metal2 [expr {[lindex $xn 0] - 32}] [expr {$y + 66}] [expr {[lindex $xn end] + 32}] [expr {$y + 94}]
+    r metal2 [expr {[lindex $xp 0] - 32}] [expr {$y - 94}] [expr {[lindex $xp end] + 32}] [expr {$y - 66}]
+    schmitt_via [expr {$xc + 80}] [expr {$y + 42}] [expr {$y + 94}] v h
+    schmitt_via [expr {$xc - 80}] [expr {$y - 94}] [expr {$y - 42}] v h
 
-    # drains and sources onto the tracks
-    set m1 [expr {$kind in {pinv pfb} ? "h" : "v"}]
-    foreach strip $strips {
-        lassign $strip sx role side position
-        if {$role eq "drain"} {
-            set track [expr {$side eq "top" ? $track1 : $track3}]
-            schmitt_via $sx [expr {$yc + [lindex $track 2]}] [expr {$yc + [lindex $track 3]}] $m1 h
-        } elseif {$kind eq "pfb"} {
-            # No room for a third track over 0.42 um, so each source climbs
-            # beside its own gate contact to a metal1 line above the row.
-            if {$position eq "left"} {
-                r metal1 [expr {$sx - 23}] $yc [expr {$sx + 5}] [expr {$yc + 280}]
-            } else {
-                r metal1 [expr {$sx - 5}] $yc [expr {$sx + 23}] [expr {$yc + 280}]
-            }
-        } else {
-            schmitt_via $sx [expr {$yc + [lindex $track2 2]}] [expr {$yc + [lindex $track2 3]}] $m1 h
-        }
+    # PADI above, REF below
+    foreach x $padi {
+        r metal1 [expr {$x - 40}] [expr {$y + 177}] [expr {$x + 40}] [expr {$y + 208}]
     }
-
-    # XN and XP run in from their own ends as far as the farther of the two
-    # needs, so both carry the same length
-    set reach 0
-    foreach strip $strips {
-        lassign $strip sx role side
-        if {$role eq "drain"} {
-            set reach [expr {max($reach, $side eq "top" ? $east - $sx : $sx - $west)}]
-        }
+    foreach x $ref {
+        r metal1 [expr {$x - 40}] [expr {$y - 208}] [expr {$x + 40}] [expr {$y - 177}]
     }
-    set reach [expr {$reach + 32}]
-    set tracks [list XN $track1 [expr {$east - $reach}] $east XP $track3 $west [expr {$west + $reach}]]
-    if {$kind ne "pfb"} {
-        lappend tracks $source $track2 $west $east
-    }
-    foreach {net track x1 x2} $tracks {
-        lassign $track w1 w2 v1 v2
-        r metal2 $x1 [expr {$yc + $w1}] $x2 [expr {$yc + $w2}]
-        lappend exits [list $net [expr {$yc + $w1}] [expr {$yc + $w2}] [expr {$yc + $v1}] [expr {$yc + $v2}]]
-    }
-
-    # dummy gates onto their own source strip
-    foreach u $dummies {
-        set left [expr {$u - $pitch1 / 2}]
-        if {$kind eq "pfb"} {
-            r metal1 [expr {$left + 5}] [expr {$yc + $padlo}] [expr {$left + 33}] [expr {$yc + $padhi}]
-        } else {
-            set inner [expr {max($left + 23, $u - $padhalf)}]
-            r metal1 [expr {$left - 23}] [expr {$yc + $diff}] $inner [expr {$yc + $padhi}]
-        }
-    }
-
-    # gate bars, the same length on both sides
-    set reach 0
-    foreach pad $pads {
-        lassign $pad px side position
-        if {$side ne $position} continue
-        set net [expr {$side eq "top" ? $topnet : $bottomnet}]
-        set reach [expr {max($reach, $net in {XN PADI} ? $east - $px : $px - $west)}]
-    }
-    set reach [expr {$reach + 40}]
-    if {$gatelayer eq "metal1"} {
-        set stub [expr {min($padhalf, 40)}]
-        foreach pad $pads {
-            lassign $pad px side position
-            if {$side ne $position} {
-                # a lone short-channel contact is under the metal1 area rule
-                if {$padhalf < 37} {
-                    set sign [expr {$position eq "top" ? 1 : -1}]
-                    r metal1 [expr {$px - 37}] [expr {$yc + $sign * $padlo}] [expr {$px + 37}] [expr {$yc + $sign * $padhi}]
-                }
-                continue
-            }
-            if {$side eq "top"} {
-                r metal1 [expr {$px - $stub}] [expr {$yc + $padhi}] [expr {$px + $stub}] [expr {$yc + $padhi + 28}]
-            } else {
-                r metal1 [expr {$px - $stub}] [expr {$yc - $padhi - 28}] [expr {$px + $stub}] [expr {$yc - $padhi}]
-            }
-        }
-        foreach {net sign} [list $topnet 1 $bottomnet -1] {
-            set b1 [expr {$yc + $sign * ($padhi + 28)}]
-            set b2 [expr {$yc + $sign * ($padhi + 68)}]
-            if {$net in {XN PADI}} {
-                r metal1 [expr {$east - $reach}] $b1 [expr {$east + 32}] $b2
-            } else {
-                r metal1 [expr {$west - 32}] $b1 [expr {$west + $reach}] $b2
-            }
-            # keep the via inside the outer edge, clear of the tap strip's via
-            set v1 [expr {$sign > 0 ? $b1 - 12 : $b2}]
-            set v2 [expr {$sign > 0 ? $b2 : $b1 + 12}]
-            set end [expr {$net in {XN PADI} ? $east : $west}]
-            schmitt_via $end $v1 $v2 h h
-            lappend exits [list $net $v1 $v2 $v1 $v2]
-        }
-    } else {
-        foreach pad $pads {
-            lassign $pad px side position
-            if {$side ne $position} continue
-            if {$side eq "top"} {
-                r locali [expr {$px - 40}] [expr {$yc + 123}] [expr {$px + 40}] [expr {$yc + 157}]
-            } else {
-                r locali [expr {$px - 40}] [expr {$yc - 157}] [expr {$px + 40}] [expr {$yc - 123}]
-            }
-        }
-        foreach {net sign} [list $topnet 1 $bottomnet -1] {
-            set b1 [expr {$yc + $sign * 157}]
-            set b2 [expr {$yc + $sign * 191}]
-            if {$net in {XN PADI}} {
-                r locali [expr {$east - $reach}] $b1 [expr {$east + 17}] $b2
-            } else {
-                r locali [expr {$west - 17}] $b1 [expr {$west + $reach}] $b2
-            }
-            set end [expr {$net in {XN PADI} ? $east : $west}]
-            r viali [expr {$end - 17}] [expr {min($b1, $b2)}] [expr {$end + 17}] [expr {max($b1, $b2)}]
-            set v1 [expr {min($b1, $b2) - 9}]
-            set v2 [expr {max($b1, $b2) + 9}]
-            schmitt_via $end $v1 $v2 h h
-            lappend exits [list $net $v1 $v2 $v1 $v2]
-        }
-
-        # source line above the row
-        r metal1 [expr {$west - 32}] [expr {$yc + 240}] [expr {$east + 32}] [expr {$yc + 280}]
-        schmitt_via $west [expr {$yc + 228}] [expr {$yc + 280}] h h
-        schmitt_via $east [expr {$yc + 228}] [expr {$yc + 280}] h h
-        lappend exits [list $source [expr {$yc + 228}] [expr {$yc + 280}] [expr {$yc + 228}] [expr {$yc + 280}]]
-    }
-    return $exits
+    schmitt_bar $xc [expr {[lindex $padi 0] - 40}] [expr {$padi_x + 14}] [expr {$y + 208}] [expr {$y + 248}]
+    schmitt_bar $xc [expr {$ref_x - 14}] [expr {[lindex $ref end] + 40}] [expr {$y - 248}] [expr {$y - 208}]
+    return [list $xn $xp]
 }
 
 proc draw_houpad_schmitt {} {
-    set phalf 1490
-    set nhalf 680
-    set xc [expr {$phalf + 604}]
-    set right [expr {2 * $xc}]
+    set xc 2440
+    set right [expr {$xc + 2700}]
+    set ref_x 260
+    set vddg_x 100
+    set padi_x [expr {$xc + 2180}]
+    set xn_x [expr {$xc + 80}]
+    set xp_x [expr {$xc - 80}]
 
-    # Trunks on metal1, the same on both sides so that XN and XP see the same
-    # crossings. The PMOS rows are wider than the NMOS rows, so XN and XP come
-    # in closer below the well to keep the critical nets short.
-    set trunks {}
-    foreach east {XN PADI VDDG VSS VDD} west {XP REF VDDG VSS VDD} step {1 2 3 4 5} {
-        set offset [expr {$phalf + 110 * $step - 18}]
-        dict set trunks east $east [expr {$xc + $offset}]
-        dict set trunks west $west [expr {$xc - $offset}]
+    # rows, bottom to top
+    set tapp 80
+    set yn 570
+    set yf [expr {$yn + 670}]
+    set tapn [expr {$yf + 340}]
+    set yp2 [expr {$tapn + 310}]
+    set yp1 [expr {$yp2 + 530}]
+    set top [expr {$yp1 + 490}]
+
+    r nwell [expr {$xc - 2155}] [expr {$yf - 150}] [expr {$xc + 2155}] [expr {$yp1 + 200}]
+
+    # Input and reference PMOS in two rows. The second row swaps the letters
+    # of the first, so both inverters share one centroid, and the block's
+    # mirror image swaps XN with XP.
+    lassign [schmitt_input_row $xc $yp1 {B A A B B A} $padi_x $ref_x $vddg_x] xn1 xp1
+    schmitt_input_row $xc $yp2 {A B B A A B} $padi_x $ref_x $vddg_x
+
+    # Feedback PMOS, outer pairs into XN (gate XP), inner pairs into XP
+    # (gate XN), dummies at the ends
+    set pitch 358
+    set inner [expr {$xc - 180}]
+    set fbw [expr {$inner - $pitch}]
+    set faw [expr {$inner - 2 * $pitch - 120 - 537}]
+    set fbe [expr {2 * $xc - $fbw}]
+    set fae [expr {2 * $xc - $faw}]
+    dev xpfb_bw pfet_01v8_lvt $fbw $yf w 0.42 l 1.5 nf 2 guard 0
+    dev xpfb_be pfet_01v8_lvt $fbe $yf w 0.42 l 1.5 nf 2 guard 0
+    dev xpfb_aw pfet_01v8_lvt $faw $yf w 0.42 l 1.5 nf 3 guard 0
+    dev xpfb_ae pfet_01v8_lvt $fae $yf w 0.42 l 1.5 nf 3 guard 0
+
+    # Every source climbs beside the gate contacts to a via into the VDDG
+    # line above the row, on the side away from a signal gate.
+    set climbs {}
+    foreach sign {-1 1} {
+        set a [expr {$sign < 0 ? $faw : $fae}]
+        set b [expr {$sign < 0 ? $fbw : $fbe}]
+        set s0 [expr {$a + $sign * 537}]
+        set s1 [expr {$a + $sign * 179}]
+        set s3 [expr {$a - $sign * 537}]
+        lappend climbs [list $s0 -23 5] [list $s1 -33 5] [list $s3 -5 23]
+        lappend climbs [list [expr {$b + $sign * 358}] -23 5] [list [expr {$b - $sign * 358}] -5 23]
     }
-    set inner [dict create XN [expr {$xc + $nhalf + 52}] XP [expr {$xc - $nhalf - 52}]]
-
-    # taps and rows, bottom to top
-    set tap7 80
-    set n3 [expr {$tap7 + 443}]
-    set tap6 [expr {$n3 + 403}]
-    set n2 [expr {$tap6 + 478}]
-    set tap5 [expr {$n2 + 478}]
-    set n1 [expr {$tap5 + 413}]
-    set tap4 [expr {$n1 + 413}]
-    set tap3 [expr {$tap4 + 300}]
-    set p3 [expr {$tap3 + 262}]
-    set tap2 [expr {$p3 + 337}]
-    set p2 [expr {$tap2 + 302}]
-    set tap1 [expr {$p2 + 302}]
-    set p1 [expr {$tap1 + 302}]
-    set tap0 [expr {$p1 + 342}]
-    set top [expr {$tap0 + 420}]
-
-    # PMOS well
-    r nwell [expr {$xc - $phalf + 20}] [expr {$tap3 - 77}] [expr {$xc + $phalf - 20}] [expr {$tap0 + 91}]
-
-    # input and reference PMOS, two rows cross-coupled
-    set pexits {}
-    lappend pexits {*}[schmitt_row pinv $xc $p1 $phalf {
-        {xdp1l 1 dummy} {xpi12 2 top} {xpr12 2 bottom} {xpi34 2 top} {xdp1r 1 dummy}
-    } VDDG PADI REF]
-    lappend pexits {*}[schmitt_row pinv $xc $p2 $phalf {
-        {xdp2l 1 dummy} {xpr34 2 bottom} {xpi56 2 top} {xpr56 2 bottom} {xdp2r 1 dummy}
-    } VDDG PADI REF]
-
-    # feedback PMOS
-    lappend pexits {*}[schmitt_row pfb $xc $p3 $phalf {
-        {xdp3l 1 dummy} {xpfn1 1 top} {xpfp1 1 bottom} {xpfp2 1 bottom} {xpfn2 1 top} {xdp3r 1 dummy}
-    } VDDG XP XN]
-
-    # feedback NMOS
-    set nexits {}
-    lappend nexits {*}[schmitt_row nfb $xc $n1 $nhalf {
-        {xdn1l 1 dummy} {xnfn1 1 top} {xnfp1 1 bottom} {xnfp2 1 bottom} {xnfn2 1 top} {xdn1r 1 dummy}
-    } VSS XP XN]
-
-    # input and reference NMOS, long fingers over the short pairs
-    lappend nexits {*}[schmitt_row nlong $xc $n2 $nhalf {
-        {xdn2l 1 dummy} {xni1 1 top} {xnr1 1 bottom} {xdn2r 1 dummy}
-    } VSS PADI REF]
-    lappend nexits {*}[schmitt_row nshort $xc $n3 $nhalf {
-        {xdn3l 1 dummy} {xnr23 2 bottom} {xni23 2 top} {xdn3r 1 dummy}
-    } VSS PADI REF]
-
-    # tap strips, the outer two under the VDD and VSS rails
-    foreach {kind y} [list n $tap1 n $tap2 n $tap3 p $tap4 p $tap5 p $tap6] {
-        set reach [expr {$kind eq "n" ? $phalf - 120 : $nhalf - 100}]
-        schmitt_tap $kind [expr {$xc - $reach}] [expr {$xc + $reach}] $y
-        schmitt_via [expr {$xc - $reach + 40}] [expr {$y - 26}] [expr {$y + 26}] h h
-        schmitt_via [expr {$xc + $reach - 40}] [expr {$y - 26}] [expr {$y + 26}] h h
-        set exit [list [expr {$kind eq "n" ? "VDD" : "VSS"}] [expr {$y - 26}] [expr {$y + 26}] [expr {$y - 26}] [expr {$y + 26}]]
-        if {$kind eq "n"} {
-            lappend pexits $exit
-        } else {
-            lappend nexits $exit
-        }
+    foreach climb $climbs {
+        lassign $climb sx near far
+        set sign [expr {$sx < $xc ? 1 : -1}]
+        set x1 [expr {$sx + $sign * $near}]
+        set x2 [expr {$sx + $sign * $far}]
+        r metal1 [expr {min($x1, $x2)}] [expr {$yf - 42}] [expr {max($x1, $x2)}] [expr {$yf + 258}]
+        schmitt_via [expr {($x1 + $x2) / 2}] [expr {$yf + 200}] [expr {$yf + 252}] v h
     }
-    foreach {kind y reach} [list n $tap0 [expr {$phalf - 120}] p $tap7 [expr {$nhalf - 100}]] {
-        schmitt_tap $kind [expr {$xc - $reach}] [expr {$xc + $reach}] $y 55 40
-        for {set x [expr {$xc - $reach + 80}]} {$x <= $xc + $reach - 80} {incr x 400} {
-            schmitt_via $x [expr {$y - 26}] [expr {$y + 26}] v v
-        }
-    }
+    r metal2 [expr {$vddg_x - 32}] [expr {$yf + 200}] [expr {$fae + 537 + 50}] [expr {$yf + 252}]
 
-    # supply rails
-    pin VDD metal2 0 [expr {$tap0 - 60}] $right [expr {$tap0 + 60}]
-    pin VSS metal2 0 [expr {$tap7 - 60}] $right [expr {$tap7 + 60}]
-    pin VDDG metal2 0 [expr {$tap4 + 90}] $right [expr {$tap4 + 210}]
-    set spans {}
-    foreach {net y} [list VDD $tap0 VSS $tap7 VDDG [expr {$tap4 + 150}]] {
-        foreach side {east west} {
-            schmitt_via [dict get $trunks $side $net] [expr {$y - 26}] [expr {$y + 26}] h h
-            dict set spans $side $net [list [expr {$y - 26}] [expr {$y + 26}]]
-        }
+    # drains and gates
+    foreach x [list [expr {$faw + 179}] [expr {$fae - 179}]] {
+        schmitt_via $x [expr {$yf + 1}] [expr {$yf + 53}] h h
     }
+    foreach x [list $fbw $fbe] {
+        schmitt_via $x [expr {$yf - 55}] [expr {$yf - 3}] h h
+    }
+    r metal2 [expr {$faw + 179 - 32}] [expr {$yf + 25}] [expr {$fae - 179 + 32}] [expr {$yf + 53}]
+    r metal2 [expr {$fbw - 32}] [expr {$yf - 55}] [expr {$fbe + 32}] [expr {$yf - 27}]
+    schmitt_via $xn_x [expr {$yf + 1}] [expr {$yf + 53}] v h
+    schmitt_via $xp_x [expr {$yf - 55}] [expr {$yf - 3}] v h
+    r locali [expr {$fbw - 179 - 150}] [expr {$yf + 123}] [expr {$fbe + 179 + 150}] [expr {$yf + 157}]
+    set fingers [list $faw [expr {$faw + $pitch}] [expr {$fae - $pitch}] $fae]
+    foreach x $fingers {
+        r locali [expr {$x - 17}] [expr {$yf - 157}] [expr {$x + 17}] [expr {$yf - 123}]
+    }
+    r locali [expr {[lindex $fingers 0] - 17}] [expr {$yf - 191}] [expr {[lindex $fingers end] + 17}] [expr {$yf - 157}]
+    schmitt_mcon $xn_x [expr {$yf + 140}]
+    schmitt_mcon $xp_x [expr {$yf - 174}]
 
-    # row ends over to the trunks
-    set jog [expr {$tap4 + 150}]
-    foreach side {east west} net {XN XP} {
-        dict set spans $side $net [list $jog $jog]
+    # NMOS row, a mirror image about the centre line. From the west end:
+    # short pairs (dummy, REF, PADI), long singles (PADI, REF), feedback
+    # pairs (into XP, into XN).
+    set short_w [expr {$xc - 1476}]
+    set long_w [expr {$xc - 900}]
+    set fb_w [expr {$xc - 372}]
+    dev xns_w nfet_01v8_lvt $short_w $yn w 2 l 0.15 nf 5 guard 0
+    dev xnl_w nfet_01v8_lvt $long_w $yn w 2.75 l 0.5 nf 2 guard 0
+    dev xnf_w nfet_01v8_lvt $fb_w $yn w 2.1 l 0.15 nf 4 guard 0
+    dev xns_e nfet_01v8_lvt [expr {2 * $xc - $short_w}] $yn w 2 l 0.15 nf 5 guard 0
+    dev xnl_e nfet_01v8_lvt [expr {2 * $xc - $long_w}] $yn w 2.75 l 0.5 nf 2 guard 0
+    dev xnf_e nfet_01v8_lvt [expr {2 * $xc - $fb_w}] $yn w 2.1 l 0.15 nf 4 guard 0
+
+    # Short fingers have one gate contact each, top on odd fingers and
+    # bottom on even ones. Every pair is joined in poly above the drain, and
+    # every contact pad is grown to the metal1 area rule.
+    set short {}
+    set fb {}
+    for {set j 0} {$j < 5} {incr j} {
+        lappend short [expr {$xc - 1668 + 96 * $j}]
     }
-    set innerspans [dict create XN [list $jog $jog] XP [list $jog $jog]]
-    foreach {half exits} [list $phalf $pexits $nhalf $nexits] {
-        foreach exit $exits {
-            lassign $exit net w1 w2 v1 v2
-            set sides [expr {$net in {XN PADI} ? "east" : $net in {XP REF} ? "west" : "east west"}]
-            foreach side $sides {
-                set inward [expr {$half == $nhalf && [dict exists $inner $net]}]
-                set tx [expr {$inward ? [dict get $inner $net] : [dict get $trunks $side $net]}]
-                if {$side eq "east"} {
-                    r metal2 [expr {$xc + $half - 72}] $w1 [expr {$tx + 32}] $w2
-                } else {
-                    r metal2 [expr {$tx - 32}] $w1 [expr {$xc - $half + 72}] $w2
-                }
-                schmitt_via $tx $v1 $v2 v h
-                if {$inward} {
-                    lassign [dict get $innerspans $net] s1 s2
-                    dict set innerspans $net [list [expr {min($s1, $v1)}] [expr {max($s2, $v2)}]]
-                } elseif {[dict exists $spans $side $net]} {
-                    lassign [dict get $spans $side $net] s1 s2
-                    dict set spans $side $net [list [expr {min($s1, $v1)}] [expr {max($s2, $v2)}]]
-                } else {
-                    dict set spans $side $net [list $v1 $v2]
-                }
+    for {set j 0} {$j < 4} {incr j} {
+        lappend fb [expr {$xc - 516 + 96 * $j}]
+    }
+    foreach {fingers diff pairs} [list $short 200 {{1 2} {3 4}} $fb 210 {{0 1} {2 3}}] {
+        foreach mirror {0 1} {
+            set xs [lmap x $fingers {expr {$mirror ? 2 * $xc - $x : $x}}]
+            for {set j 0} {$j < [llength $xs]} {incr j} {
+                set x [lindex $xs $j]
+                set local [expr {$mirror ? [llength $xs] - 1 - $j : $j}]
+                set sign [expr {$local % 2 ? 1 : -1}]
+                r metal1 [expr {$x - 37}] [expr {$yn + $sign * ($diff + 32)}] [expr {$x + 37}] [expr {$yn + $sign * ($diff + 78)}]
+            }
+            foreach pair $pairs {
+                lassign $pair j1 j2
+                set x1 [lindex $xs $j1]
+                set x2 [lindex $xs $j2]
+                set lo [expr {min($x1, $x2)}]
+                set hi [expr {max($x1, $x2)}]
+                set odd [expr {$mirror ? [llength $xs] - 1 - $j2 : $j2}]
+                # the odd finger carries the wider contact head
+                set oddx [expr {$odd % 2 ? $x2 : $x1}]
+                set left [expr {$oddx == $lo ? $lo - 33 : $lo - 15}]
+                set rightx [expr {$oddx == $hi ? $hi + 33 : $hi + 15}]
+                r poly $left [expr {$yn + $diff + 22}] $rightx [expr {$yn + $diff + 88}]
             }
         }
     }
 
-    # XN and XP step out to the PMOS trunks between the two wells
-    foreach side {east west} net {XN XP} {
-        set x1 [dict get $inner $net]
-        set x2 [dict get $trunks $side $net]
-        r metal1 [expr {min($x1, $x2) - 32}] [expr {$jog - 32}] [expr {max($x1, $x2) + 32}] [expr {$jog + 32}]
-        lassign [dict get $innerspans $net] s1 s2
-        r metal1 [expr {$x1 - 26}] $s1 [expr {$x1 + 26}] [expr {$jog + 32}]
-    }
-
-    # ports: XN and XP in the top corners, PADI on the top edge and REF on
-    # the left edge, both brought over on metal2 above the VDD rail. The pads
-    # keep 0.2 um off the side edges for the neighbouring blocks.
-    set joglo [expr {$tap0 + 120}]
-    set joghi [expr {$tap0 + 172}]
-    foreach side {east west} net {XN XP} {
-        set tx [dict get $trunks $side $net]
-        set y1 [expr {$top - 86}]
-        set y2 [expr {$top - 34}]
-        schmitt_via $tx $y1 $y2 h h
-        if {$side eq "east"} {
-            pin $net metal2 [expr {$right - 160}] [expr {$top - 120}] [expr {$right - 40}] $top
-            r metal2 [expr {$tx - 32}] $y1 [expr {$right - 160}] $y2
-        } else {
-            pin $net metal2 40 [expr {$top - 120}] 160 $top
-            r metal2 160 $y1 [expr {$tx + 32}] $y2
+    # strips: sources onto VSS, drains onto XN above and XP below
+    set nsource {}
+    set nxn {}
+    set nxp {}
+    foreach sign {-1 1} {
+        foreach dx {1716 1620 1428 1236 900 564 372 180} {
+            lappend nsource [expr {$xc + $sign * $dx}]
         }
-        dict set spans $side $net [list [expr {$jog - 32}] $y2]
-    }
-    set padi [expr {$xc + 1100}]
-    set tx [dict get $trunks east PADI]
-    schmitt_via $tx $joglo $joghi h h
-    r metal2 [expr {$padi - 26}] $joglo [expr {$tx + 32}] $joghi
-    pin PADI metal2 [expr {$padi - 60}] [expr {$top - 120}] [expr {$padi + 60}] $top
-    r metal2 [expr {$padi - 26}] $joglo [expr {$padi + 26}] [expr {$top - 120}]
-    set tx [dict get $trunks west REF]
-    schmitt_via $tx $joglo $joghi h h
-    pin REF metal2 40 $joglo 160 [expr {$joglo + 120}]
-    r metal2 160 $joglo [expr {$tx + 32}] $joghi
-    foreach side {east west} net {PADI REF} {
-        lassign [dict get $spans $side $net] s1 s2
-        dict set spans $side $net [list $s1 $joghi]
-    }
-
-    # trunks
-    foreach side {east west} {
-        dict for {net span} [dict get $spans $side] {
-            set tx [dict get $trunks $side $net]
-            lassign $span s1 s2
-            r metal1 [expr {$tx - 26}] $s1 [expr {$tx + 26}] $s2
+        foreach dx {1332 1058 276} {
+            lappend nxn [expr {$xc + $sign * $dx}]
+        }
+        foreach dx {1524 742 468} {
+            lappend nxp [expr {$xc + $sign * $dx}]
         }
     }
+    foreach x $nsource {
+        schmitt_via $x [expr {$yn - 26}] [expr {$yn + 26}] v h
+    }
+    foreach x $nxn {
+        schmitt_via $x [expr {$yn + 126}] [expr {$yn + 178}] v h
+    }
+    foreach x $nxp {
+        schmitt_via $x [expr {$yn - 178}] [expr {$yn - 126}] v h
+    }
+    r metal2 [expr {$xc - 1748}] [expr {$yn - 14}] [expr {$xc + 1748}] [expr {$yn + 14}]
+    r metal2 [expr {$xc - 1364}] [expr {$yn + 150}] [expr {$xc + 1364}] [expr {$yn + 178}]
+    r metal2 [expr {$xc - 1556}] [expr {$yn - 178}] [expr {$xc + 1556}] [expr {$yn - 150}]
+    schmitt_via $xn_x [expr {$yn + 126}] [expr {$yn + 178}] v h
+    schmitt_via $xp_x [expr {$yn - 178}] [expr {$yn - 126}] v h
+
+    # feedback gates in li above the row, the inner pair under the outer
+    r locali [expr {$xc - 261}] [expr {$yn + 248}] [expr {$xc + 357}] [expr {$yn + 282}]
+    foreach x [list [expr {$xc - 420}] [expr {$xc + 516}]] {
+        r locali [expr {$x - 17}] [expr {$yn + 282}] [expr {$x + 17}] [expr {$yn + 316}]
+    }
+    r locali [expr {$xc - 437}] [expr {$yn + 316}] [expr {$xc + 533}] [expr {$yn + 350}]
+    schmitt_mcon $xp_x [expr {$yn + 265}]
+    schmitt_mcon $xn_x [expr {$yn + 333}]
+
+    # PADI bar above and REF bar below
+    foreach x [list [expr {$xc - 1380}] [expr {$xc + 1380}]] {
+        r metal1 [expr {$x - 29}] [expr {$yn + 278}] [expr {$x + 29}] [expr {$yn + 385}]
+    }
+    foreach x [list [expr {$xc - 979}] [expr {$xc + 979}]] {
+        r metal1 [expr {$x - 40}] [expr {$yn + 353}] [expr {$x + 40}] [expr {$yn + 385}]
+    }
+    schmitt_bar $xc [expr {$xc - 1409}] [expr {$padi_x + 14}] [expr {$yn + 385}] [expr {$yn + 425}]
+    foreach x [list [expr {$xc - 1476}] [expr {$xc + 1476}]] {
+        r metal1 [expr {$x - 29}] [expr {$yn - 385}] [expr {$x + 29}] [expr {$yn - 278}]
+    }
+    foreach x [list [expr {$xc - 821}] [expr {$xc + 821}]] {
+        r metal1 [expr {$x - 40}] [expr {$yn - 385}] [expr {$x + 40}] [expr {$yn - 353}]
+    }
+    r metal1 [expr {$ref_x - 14}] [expr {$yn - 425}] [expr {$xc + 1505}] [expr {$yn - 385}]
+
+    # Dummy gates: the west one joins its outer strip, the east one the
+    # outer strip that runs down into the tap.
+    r metal1 [expr {$xc - 1739}] [expr {$yn - 278}] [expr {$xc - 1693}] [expr {$yn - 200}]
+    r metal1 [expr {$xc + 1693}] [expr {$tapp - 29}] [expr {$xc + 1739}] [expr {$yn - 200}]
+
+    # XN and XP spines
+    r metal1 [expr {$xn_x - 14}] [expr {$yn + 120}] [expr {$xn_x + 14}] [expr {$yp1 + 100}]
+    r metal1 [expr {$xp_x - 14}] [expr {$yn - 184}] [expr {$xp_x + 14}] [expr {$yp1 - 36}]
+
+    # PADI, REF and VDDG verticals
+    r metal1 [expr {$padi_x - 14}] [expr {$yn + 385}] [expr {$padi_x + 14}] [expr {$top - 60}]
+    r metal1 [expr {$ref_x - 14}] [expr {$yn - 425}] [expr {$ref_x + 14}] [expr {$yp1 - 205}]
+    r metal1 [expr {$vddg_x - 14}] [expr {$yf + 194}] [expr {$vddg_x + 14}] [expr {$yp1 + 300}]
+    foreach y [list [expr {$yf + 226}] $yp2 $yp1 [expr {$yp1 + 274}]] {
+        schmitt_via $vddg_x [expr {$y - 26}] [expr {$y + 26}] v h
+    }
+
+    # taps, the n tap split where the spines pass
+    schmitt_tap p [expr {$xc - 1800}] [expr {$xc + 1800}] $tapp
+    schmitt_tap n [expr {$xc - 2000}] [expr {$xc - 150}] $tapn
+    schmitt_tap n [expr {$xc + 150}] [expr {$xc + 2000}] $tapn
+    foreach dx {-1700 -1200 -700 -200 200 700 1200 1700} {
+        schmitt_via [expr {$xc + $dx}] [expr {$tapp - 26}] [expr {$tapp + 26}] h h
+    }
+    foreach dx {-1900 -1400 -900 -400 400 900 1400 1900} {
+        schmitt_via [expr {$xc + $dx}] [expr {$tapn - 26}] [expr {$tapn + 26}] h h
+    }
+
+    # supply rails to the east edge
+    pin VSS metal2 0 [expr {$tapp - 60}] $right [expr {$tapp + 60}]
+    pin VDD metal2 [expr {$xc - 2000}] [expr {$tapn - 60}] $right [expr {$tapn + 60}]
+    pin VDDG metal2 [expr {$vddg_x - 32}] [expr {$yp1 + 214}] $right [expr {$yp1 + 334}]
+
+    # ports
+    set x [lindex $xn1 end]
+    pin XN metal2 [expr {$x - 60}] [expr {$yp1 + 66}] [expr {$x + 60}] [expr {$yp1 + 186}]
+    set x [lindex $xp1 0]
+    pin XP metal2 [expr {$x - 60}] [expr {$yp1 - 186}] [expr {$x + 60}] [expr {$yp1 - 66}]
+    schmitt_via $padi_x [expr {$top - 94}] [expr {$top - 42}] v h
+    pin PADI metal2 [expr {$padi_x - 60}] [expr {$top - 128}] [expr {$padi_x + 60}] [expr {$top - 8}]
+    set y [expr {$yn - 300}]
+    schmitt_via $ref_x [expr {$y - 26}] [expr {$y + 26}] v h
+    r metal2 120 [expr {$y - 14}] [expr {$ref_x + 26}] [expr {$y + 14}]
+    pin REF metal2 0 [expr {$y - 60}] 120 [expr {$y + 60}]
 }
