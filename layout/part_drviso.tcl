@@ -372,7 +372,7 @@ proc draw_houpad_drviso {} {
     # NOR pull-ups, clamps and cross-coupling, one half at a time
     foreach s {-1 1} tag {n p} dl {40 40} {
         set out [expr {$xc + $s * 642}]
-        set lane [expr {$xc + $s * 50}]
+        set lane [expr {$xc + $s * 80}]
         set dnlane_y [expr {$s < 0 ? $y2 - 2040 : $y2 - 2134}]
         set p1 xp${tag}1
         set p2 xp${tag}2
@@ -407,7 +407,7 @@ proc draw_houpad_drviso {} {
         drviso_via1 $x $vddgb_y
 
         # pull-up chain: p1 to p2 along a side lane
-        set plane [expr {$xc + $s * 160}]
+        set plane [expr {$xc + $s * 200}]
         set y [expr {$y2 - 677}]
         drviso_m1h $y [expr {min($plane, [drviso_col $p1 $in]) - 23}] [expr {max($plane, [drviso_col $p1 $in]) + 23}]
         set yj [expr {$yb - 40}]

@@ -86,9 +86,13 @@ proc draw_houpad_readyhdr {} {
         dev $inst pfet_01v8_lvt [expr {1193 + 386 * $k}] $yP1 {*}$pmos
     }
 
+    # Assist switch at the end of the PMOS row, its drain next to the XN gates
+    set xA 728
+    set yA 1514
+    dev xpa2 pfet_01v8_lvt $xA $yA w 1 l 0.5 nf 2 topc 1 botc 0
+
     # Wide PMOS row
     dev xpa1 pfet_01v8_lvt 1178 $yP2 w 1 l 0.35 nf 1 topc 1 botc 0
-    dev xpa2 pfet_01v8_lvt 1628 $yP2 w 1 l 0.5 nf 2 topc 1 botc 0
     dev xpv1 pfet_01v8_lvt 2093 $yP2 w 1 l 0.5 nf 1 topc 1 botc 0
     dev xpv2 pfet_01v8_lvt 2479 $yP2 w 1 l 0.5 nf 1 topc 1 botc 0
     dev xpg pfet_01v8_lvt 2944 $yP2 w 1 l 0.5 nf 2 topc 1 botc 0
@@ -108,6 +112,8 @@ proc draw_houpad_readyhdr {} {
     # The PMOS rows share one n-well with the ring over the deep n-well edge, so the
     # 4.5 um deep n-well spacing applies to the ENB well only.
     r nwell 580 1254 5200 3900
+    r nwell 403 1230 580 1822
+    r nwell 580 1230 1053 1254
     r nwell 580 3900 900 4760
     r nwell 4880 3900 5200 4760
     r nwell 580 4440 5200 4760
@@ -135,17 +141,41 @@ proc draw_houpad_readyhdr {} {
     # XN, DN and DP along the bottom
     set padN [expr {$yN - 89}]
     set padP1 [expr {$yP1 - 93}]
+    set gateP1 [expr {$yP1 - 70}]
     foreach bus {XN DN DP} x0 {1000 1772 2544} xpin {1290 2060 2830} {
-        r metal1 [expr {$x0 - 23}] [expr {$c0 - 23}] [expr {$x0 + 579 + 23}] [expr {$c0 + 23}]
+        r metal1 [expr {$x0 - 23}] [expr {$c0 - 23}] [expr {$x0 + 386 + 23}] [expr {$c0 + 23}]
         foreach dx {0 386} {
             readyhdr_vline [expr {$x0 + $dx}] $c0 $padN
         }
+        readyhdr_vline [expr {$x0 + 193}] $c0 $padP1
         foreach dx {193 579} {
-            readyhdr_vline [expr {$x0 + $dx}] $c0 $padP1
+            readyhdr_via1 [expr {$x0 + $dx}] $gateP1
         }
+        readyhdr_track $gateP1 [expr {$x0 + 193}] [expr {$x0 + 579}]
         readyhdr_via1 $xpin $c0
         pin $bus metal2 [expr {$xpin - 60}] 0 [expr {$xpin + 60}] [expr {$c0 + 32}]
     }
+
+    # Assist switch: XN drain onto the gate track, assist bar below, RELEASE above
+    set xnY [expr {$yA + 22}]
+    readyhdr_via1 $xA $xnY
+    r metal2 [expr {$xA - 32}] [expr {$gateP1 - 32}] [expr {$xA + 32}] $xnY
+    readyhdr_track $gateP1 $xA 1193
+    set barY [expr {$yA - 187}]
+    r metal1 [expr {$xA - 181}] [expr {$barY - 23}] [expr {$xA + 181}] [expr {$barY + 23}]
+    foreach dx {-158 158} {
+        readyhdr_vline [expr {$xA + $dx}] $barY [expr {$yA - 136}]
+    }
+    r metal1 [expr {$xA - 125}] [expr {$yA + 105}] [expr {$xA + 125}] [expr {$yA + 151}]
+    readyhdr_drop $xA [expr {$yA + 151}] $l(4)
+    readyhdr_drop 1628 $m(1) $l(4)
+    readyhdr_via1 1628 $m(1)
+
+    # Assist node up the left side to xpa1, over the rails on metal1
+    readyhdr_vline 536 [expr {$barY - 23}] 2968
+    readyhdr_via1 536 2968
+    readyhdr_track 2968 536 1242
+    readyhdr_drop 1242 [expr {$yP2 - 136}] 2968
 
     # Single gate pins
     foreach net {PADI CLAMP READY ENB} x {300 3895 4667 7100} {
@@ -176,9 +206,6 @@ proc draw_houpad_readyhdr {} {
     readyhdr_drop 2237 $topN $t3
     readyhdr_drop 3509 $padP1 $t3
     readyhdr_track $t3 2237 3509
-
-    # XN up to the assist switch
-    readyhdr_drop 1000 $padN $l(3)
 
     # CHECK through the PMOS row
     set stripP1 [expr {$yP1 - 6}]
@@ -215,7 +242,7 @@ proc draw_houpad_readyhdr {} {
     set topP2 [expr {$yP2 + 64}]
     set padP2 [expr {$yP2 + 105}]
     set padP2top [expr {$yP2 + 151}]
-    foreach x {1503 2819 3363 3907} {
+    foreach x {2819 3363 3907} {
         r metal1 $x $padP2 [expr {$x + 250}] $padP2top
     }
     foreach x {1114 2014 3330} {
@@ -224,12 +251,8 @@ proc draw_houpad_readyhdr {} {
     readyhdr_vline 3646 $botP2 $vddg
     r metal1 3565 [expr {$vddg - 32}] 3669 [expr {$vddg + 32}]
     readyhdr_drop 2865 $padP2 $vddg
-    readyhdr_drop 1628 $botP2 $l(3)
     readyhdr_drop 1900 $m(3) $l(3)
-    readyhdr_drop 1549 $padP2 $l(4)
     readyhdr_drop 2558 $botP2 $l(5)
-    readyhdr_drop 1470 $botP2 $l(6)
-    readyhdr_drop 1786 $botP2 $l(6)
     readyhdr_drop 2786 $botP2 $l(6)
     readyhdr_drop 3102 $botP2 $l(6)
     readyhdr_drop 4304 $m(2) $l(6)
@@ -245,11 +268,9 @@ proc draw_houpad_readyhdr {} {
     # Middle channel tracks
     readyhdr_track $l(1) 1272 2816
     readyhdr_track $l(2) 1658 3044
-    readyhdr_track $l(3) 1000 1628
     readyhdr_track $l(3) 1900 3509
-    readyhdr_track $l(4) 1549 3816
+    readyhdr_track $l(4) $xA 3816
     readyhdr_track $l(5) 2558 4281
-    readyhdr_track $l(6) 1470 1786
     readyhdr_track $l(6) 2786 3102
     readyhdr_track $l(6) 3895 4304
     readyhdr_track $l(8) 1386 3202
@@ -259,7 +280,6 @@ proc draw_houpad_readyhdr {} {
     readyhdr_track $l(10) 3488 4032
 
     # Strip joins and side exits in the wide PMOS row
-    r metal1 1219 $botP2 1493 $topP2
     r metal1 2149 $botP2 2423 $topP2
     readyhdr_vline 2672 $botP2 $m(5)
     r metal1 2649 [expr {$m(5) - 32}] 2760 [expr {$m(5) + 32}]
@@ -272,7 +292,6 @@ proc draw_houpad_readyhdr {} {
 
     # Wide PMOS gates up into the top channel
     readyhdr_drop 1178 $padP2top $m(1)
-    readyhdr_drop 1628 $padP2top $m(1)
     readyhdr_drop 2093 $padP2top $m(4)
     readyhdr_drop 2479 $padP2top $m(1)
     readyhdr_drop 2944 $padP2top $m(1)
