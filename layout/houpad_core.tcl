@@ -57,12 +57,12 @@ proc draw_houpad_core {} {
 
     # Block ports as drawn (internal units, block origin)
     array set port {
-        houpad_schmitt,XN       {4028 5155 4148 5275}
-        houpad_schmitt,PADI     {3134 5155 3254 5275}
-        houpad_schmitt,REF      {40 4975 160 5095}
-        houpad_schmitt,VDD      {0 4795 4188 4915}
-        houpad_schmitt,VDDG     {0 2798 4188 2918}
-        houpad_schmitt,VSS      {0 20 4188 140}
+        houpad_schmitt,XN       {3850 2486 3970 2606}
+        houpad_schmitt,PADI     {4560 2782 4680 2902}
+        houpad_schmitt,REF      {0 210 120 330}
+        houpad_schmitt,VDD      {440 1520 5140 1640}
+        houpad_schmitt,VDDG     {68 2634 5140 2754}
+        houpad_schmitt,VSS      {0 20 5140 140}
         houpad_drviso,XN        {0 3830 120 3950}
         houpad_drviso,DN        {1265 4670 1385 4790}
         houpad_drviso,DP        {2865 4670 2985 4790}
@@ -88,92 +88,97 @@ proc draw_houpad_core {} {
     }
 
     # Floorplan
-    # The driver block's deep n-well is 1.9 um inside its left edge, and the kit keeps
-    # every other n-well 4.5 um from it, so the gap to the Schmitt trigger is 2.7 um.
-    set origin(houpad_schmitt) {0 0}
-    set origin(houpad_drviso) {4728 485}
-    set origin(houpad_readyhdr) {2500 5875}
+    # The driver block's deep n-well is 1.9 um inside its left edge and the Schmitt
+    # trigger's n-well 2.7 um inside its right edge, and the kit keeps 4.5 um between
+    # them. The Schmitt trigger sits at the height of the driver's XN port.
+    set origin(houpad_drviso) {5240 0}
+    lassign $port(houpad_schmitt,XN) - sy1 - sy2
+    lassign $port(houpad_drviso,XN) - dy1 - dy2
+    set origin(houpad_schmitt) [list 0 [expr {($dy1 + $dy2 - $sy1 - $sy2) / 2}]]
+    set origin(houpad_readyhdr) {2620 5390}
     foreach block {houpad_schmitt houpad_drviso houpad_readyhdr} {
         lassign $origin($block) x y
         box $x $y $x $y
         getcell $block child 0 0 parent $x $y
     }
 
-    # Signal routes, metal3 with one metal4 crossing
-    set track(1) 5370
-    set track(2) 5500
-    set track(3) 5630
-    set track(4) 5760
-    set ready_y 5950
-    foreach {block net} {houpad_schmitt XN houpad_schmitt PADI houpad_drviso XN houpad_drviso DN
-            houpad_drviso DP houpad_drviso CLAMP houpad_drviso ENB houpad_drviso OUTN
-            houpad_drviso OUTP houpad_drviso EN} {
-        core_via2 {*}[core_port $block $net]
-    }
-    foreach net {PADI XN DN DP CLAMP ENB} {
-        lassign [core_port houpad_readyhdr $net] x y
-        core_via2 $x $ready_y
-    }
+    # Channel between the driver and the release logic
+    set track(0) 4770
+    set track(1) 4900
+    set track(2) 5030
+    set track(3) 5160
+    set track(4) 5290
+    lassign [core_port houpad_readyhdr XN] - ready_y
+    set ready_y [expr {[lindex $origin(houpad_readyhdr) 1] + 75}]
 
+    # XN, to the driver on metal3 and up to the release logic on metal4
     lassign [core_port houpad_schmitt XN] xs ys
     lassign [core_port houpad_drviso XN] xd yd
-    lassign [core_port houpad_readyhdr XN] xr yr
-    core_wire metal3 60 [list $xd $yd $xd $ys $xs $ys $xs $track(1) $xr $track(1) $xr $ready_y]
+    lassign [core_port houpad_readyhdr XN] xr -
+    core_via2 $xd $yd
+    core_stack $xs $ys
+    core_wire metal3 60 [list $xs $ys $xd $yd]
+    core_stack $xr $ready_y
+    core_wire metal4 60 [list $xs [expr {$ys + 130}] $xs $track(1) $xr $track(1) $xr [expr {$ready_y + 130}]]
 
+    # PADI, from the macro pin to the Schmitt trigger and the release logic
     lassign [core_port houpad_schmitt PADI] xs ys
-    lassign [core_port houpad_readyhdr PADI] xr yr
-    core_wire metal3 60 [list $xs $ys $xs $track(1) $xr $track(1) $xr $ready_y]
-    core_wire metal3 60 [list $xr $track(1) 0 $track(1)]
-    pin PADI metal3 0 [expr {$track(1) - 30}] 120 [expr {$track(1) + 30}]
+    lassign [core_port houpad_readyhdr PADI] xr -
+    core_via2 $xs $ys
+    core_via2 $xr $ready_y
+    core_wire metal3 60 [list $xs $ys $xs $track(0) 0 $track(0)]
+    core_wire metal3 60 [list $xr $track(0) $xr $ready_y]
+    pin PADI metal3 0 [expr {$track(0) - 30}] 120 [expr {$track(0) + 30}]
 
-    foreach net {DN DP CLAMP ENB} level {2 3 4 1} {
+    # Driver outputs to the release logic, nested so that no two cross
+    foreach net {DN DP CLAMP ENB} level {1 2 4 1} {
         lassign [core_port houpad_drviso $net] xd yd
-        lassign [core_port houpad_readyhdr $net] xr yr
+        lassign [core_port houpad_readyhdr $net] xr -
+        core_via2 $xd $yd
+        core_via2 $xr $ready_y
         core_wire metal3 60 [list $xd $yd $xd $track($level) $xr $track($level) $xr $ready_y]
     }
 
     # READY crosses CLAMP, so it goes over on metal4
     lassign [core_port houpad_drviso READY] xd yd
-    lassign [core_port houpad_readyhdr READY] xr yr
+    lassign [core_port houpad_readyhdr READY] xr -
     core_stack $xd $yd
     core_stack $xr $ready_y
     core_wire metal4 60 [list $xd [expr {$yd + 130}] $xd $track(3) $xr $track(3) $xr [expr {$ready_y + 130}]]
 
     # Macro pins
     lassign [core_port houpad_schmitt REF] x y
-    core_via2 $x $y
+    core_via2 [expr {$x + 20}] $y
     core_wire metal3 60 [list $x $y 0 $y]
     pin REF metal3 0 [expr {$y - 30}] 120 [expr {$y + 30}]
     foreach net {OUTN OUTP EN} {
         lassign [core_port houpad_drviso $net] x y
-        core_wire metal3 60 [list $x $y $x 0]
-        pin $net metal3 [expr {$x - 30}] 0 [expr {$x + 30}] 120
+        core_via2 $x $y
+        pin $net metal3 [expr {$x - 50}] 0 [expr {$x + 50}] [expr {$y + 50}]
     }
 
     # Supply straps on metal4, with a via stack on every rail they join
     foreach {net x blocks} {
-        VSS 2560 {houpad_schmitt houpad_readyhdr}
-        VDDG 3000 {houpad_schmitt houpad_readyhdr}
-        VDD 3450 {houpad_schmitt houpad_readyhdr}
-        VSS 9100 {houpad_drviso houpad_readyhdr}
-        VDDG 9300 {houpad_drviso houpad_readyhdr}
-        VDD 9500 {houpad_drviso houpad_readyhdr}
+        VSS 2760 {houpad_schmitt houpad_readyhdr}
+        VDDG 3060 {houpad_schmitt houpad_readyhdr}
+        VDD 3360 {houpad_schmitt houpad_readyhdr}
+        VSS 5400 {houpad_drviso houpad_readyhdr}
+        VDDG 5600 {houpad_drviso houpad_readyhdr}
+        VDD 5800 {houpad_drviso houpad_readyhdr}
     } {
         set ys {}
         foreach block $blocks {
-            lassign [core_port $block $net] cx y
+            lassign [core_port $block $net] - y
             core_stack $x $y
             lappend ys $y [expr {$y + 130}]
         }
-        r metal4 [expr {$x - 60}] [expr {[lindex [lsort -integer $ys] 0] - 50}] \
-            [expr {$x + 60}] [expr {[lindex [lsort -integer $ys] end] + 50}]
+        set ys [lsort -integer $ys]
+        r metal4 [expr {$x - 60}] [expr {[lindex $ys 0] - 50}] [expr {$x + 60}] [expr {[lindex $ys end] + 50}]
     }
-    lassign [core_port houpad_schmitt VSS] x y
-    pin VSS metal4 2500 [expr {$y - 40}] 2620 [expr {$y + 40}]
-    lassign [core_port houpad_schmitt VDD] x y
-    pin VDD metal4 3390 [expr {$y - 40}] 3510 [expr {$y + 40}]
-
-    return
+    lassign [core_port houpad_schmitt VSS] - y
+    pin VSS metal4 2700 [expr {$y - 50}] 2820 [expr {$y + 50}]
+    lassign [core_port houpad_schmitt VDD] - y
+    pin VDD metal4 3300 [expr {$y - 50}] 3420 [expr {$y + 50}]
 }
 
 draw_houpad_core
