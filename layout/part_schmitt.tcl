@@ -34,6 +34,10 @@ proc schmitt_tap {kind x1 x2 y} {
 # Gate bar on metal1 from x1 to x2 between y1 and y2, broken around the
 # centre line where the XN and XP spines pass and bridged there in li
 proc schmitt_bar {xc x1 x2 y1 y2} {
+    if {$x2 < $xc - 165} {
+        r metal1 $x1 $y1 $x2 $y2
+        return
+    }
     r metal1 $x1 $y1 [expr {$xc - 165}] $y2
     r metal1 [expr {$xc + 165}] $y1 $x2 $y2
     set mid [expr {($y1 + $y2) / 2}]
@@ -98,8 +102,10 @@ proc schmitt_input_row {xc y letters padi_x ref_x vddg_x} {
             lappend ref $left $right
         }
     }
-    r metal2 [expr {[lindex $xn 0] - 32}] [expr {$y + 66}] [expr {[lindex $xn end] + 32}] [expr {$y + 94}]
-    r metal2 [expr {[lindex $xp 0] - 32}] [expr {$y - 94}] [expr {[lindex $xp end] + 32}] [expr {$y - 66}]
+    set xn_ends [list [lindex $xn 0] [lindex $xn end] [expr {$xc + 80}]]
+    set xp_ends [list [lindex $xp 0] [lindex $xp end] [expr {$xc - 80}]]
+    r metal2 [expr {[::tcl::mathfunc::min {*}$xn_ends] - 32}] [expr {$y + 66}] [expr {[::tcl::mathfunc::max {*}$xn_ends] + 32}] [expr {$y + 94}]
+    r metal2 [expr {[::tcl::mathfunc::min {*}$xp_ends] - 32}] [expr {$y - 94}] [expr {[::tcl::mathfunc::max {*}$xp_ends] + 32}] [expr {$y - 66}]
     schmitt_via [expr {$xc + 80}] [expr {$y + 42}] [expr {$y + 94}] v h
     schmitt_via [expr {$xc - 80}] [expr {$y - 94}] [expr {$y - 42}] v h
 
@@ -135,24 +141,36 @@ proc draw_houpad_schmitt {} {
 
     r nwell [expr {$xc - 2155}] [expr {$yf - 150}] [expr {$xc + 2155}] [expr {$yp1 + 200}]
 
-    # Input and reference PMOS in two rows. The second row swaps the letters
-    # of the first, so both inverters share one centroid, and the block's
-    # mirror image swaps XN with XP.
-    lassign [schmitt_input_row $xc $yp1 {B A A B B A} $padi_x $ref_x $vddg_x] xn1 xp1
-    schmitt_input_row $xc $yp2 {A B B A A B} $padi_x $ref_x $vddg_x
+    # Input and reference PMOS as a cross-quad. Each inverter takes one half
+    # of a row and the other half of the row below, so the XN and XP tracks
+    # span half a row each. Both centroids fall on the centre line, midway
+    # between the rows, with no residual error.
+    lassign [schmitt_input_row $xc $yp1 {B B B A A A} $padi_x $ref_x $vddg_x] xn1 xp1
+    schmitt_input_row $xc $yp2 {A A A B B B} $padi_x $ref_x $vddg_x
 
     # Feedback PMOS, outer pairs into XN (gate XP), inner pairs into XP
-    # (gate XN), dummies at the ends
+    # (gate XN), dummies at the ends. Symmetric about the centre line, so
+    # both groups share one centroid with no residual error. The gate pads
+    # carry li only, and the inner pairs keep just their top pads, to take
+    # pad capacitance off XN.
     set pitch 358
     set inner [expr {$xc - 180}]
     set fbw [expr {$inner - $pitch}]
     set faw [expr {$inner - 2 * $pitch - 120 - 537}]
     set fbe [expr {2 * $xc - $fbw}]
     set fae [expr {2 * $xc - $faw}]
-    dev xpfb_bw pfet_01v8_lvt $fbw $yf w 0.42 l 1.5 nf 2 guard 0
-    dev xpfb_be pfet_01v8_lvt $fbe $yf w 0.42 l 1.5 nf 2 guard 0
-    dev xpfb_aw pfet_01v8_lvt $faw $yf w 0.42 l 1.5 nf 3 guard 0
-    dev xpfb_ae pfet_01v8_lvt $fae $yf w 0.42 l 1.5 nf 3 guard 0
+    dev xpfb_bw pfet_01v8_lvt $fbw [expr {$yf + 36}] w 0.42 l 1.5 nf 2 guard 0 botc 0 viagate 0
+    dev xpfb_be pfet_01v8_lvt $fbe [expr {$yf + 36}] w 0.42 l 1.5 nf 2 guard 0 botc 0 viagate 0
+    dev xpfb_aw pfet_01v8_lvt $faw $yf w 0.42 l 1.5 nf 3 guard 0 viagate 0
+    dev xpfb_ae pfet_01v8_lvt $fae $yf w 0.42 l 1.5 nf 3 guard 0 viagate 0
+
+    # The pads carry no metal1, so each dummy gate gets a contact of its own
+    # up to its source climb.
+    foreach sign {-1 1} {
+        set x [expr {($sign < 0 ? $faw : $fae) + $sign * 483}]
+        r metal1 [expr {$x - 23 * $sign}] [expr {$yf + 77}] [expr {$x + 77 * $sign}] [expr {$yf + 135}]
+        r viali [expr {$x - 17}] [expr {$yf + 89}] [expr {$x + 17}] [expr {$yf + 123}]
+    }
 
     # Every source climbs beside the gate contacts to a via into the VDDG
     # line above the row, on the side away from a signal gate.
@@ -198,7 +216,8 @@ proc draw_houpad_schmitt {} {
 
     # NMOS row, a mirror image about the centre line. From the west end:
     # short pairs (dummy, REF, PADI), long singles (PADI, REF), feedback
-    # pairs (into XP, into XN).
+    # pairs (into XP, into XN). Mirroring leaves every group with no residual
+    # centroid error.
     set short_w [expr {$xc - 1476}]
     set long_w [expr {$xc - 900}]
     set fb_w [expr {$xc - 372}]
