@@ -1,10 +1,16 @@
 * HOUPAD release gate
 .subckt houpad_ready PADI XN DP DN CLAMP READY VDDG VDD VSS
 
-* Every NMOS whose gate is not XN, DN or DP sits in the driver's p-well on VDDG, for the
-* same forward body bias (about ten times the current at ss_cold). In power-down VDDG is at
-* 0 V, so the pull-downs on READY still hold it low. The NMOS on XN, DN and DP stay in the
-* substrate, because biased they slowed the delay testbench by about 20 ns at ss_cold.
+* Most NMOS sit in the driver's p-well on VDDG, for the same forward body bias (about ten
+* times the current at ss_cold). In power-down VDDG is at 0 V, so the pull-downs on READY
+* still hold it low. The NBAD pull-downs on XN, DN and DP stay in the substrate, because
+* biased they slowed the delay testbench by about 20 ns at ss_cold. The CHECK pull-downs are
+* biased all the same: on the drawn core CHECK carries about 9 fF of wire, and unbiased it
+* took 3.5 us to fall at ss_cold, which put the enable time at 6.7 us.
+
+* For the same reason the VALID and READY pull-ups sit in an n-well tied to VSS, like the
+* NOR pull-ups of the isolation. Together the two changes took the enable time of the drawn
+* core at ss_cold from 6.7 to 3.2 us in a scratch run.
 
 * VDDG level detector
 * LOWG comes from VDD, so it is defined while VDDG is still low. It holds READY low until
@@ -31,9 +37,9 @@ xpa2 XN RELEASE assist VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58
 xpc1 chk1 DN VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small, READY must not load XN, DN or DP
 xpc2 CHECK XN chk1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as xpc1
 xpc3 CHECK DP chk1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as xpc1
-xnc1 CHECK DN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; L = 0.5 um drives three times more than 0.15 um at ss_cold
-xnc2 CHECK XN chk2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as xnc1
-xnc3 chk2 DP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as xnc1
+xnc1 CHECK DN VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; L = 0.5 um drives three times more than 0.15 um at ss_cold
+xnc2 CHECK XN chk2 VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as xnc1
+xnc3 chk2 DP VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as xnc1
 
 * NBAD = NOT(DN AND (XN OR DP)), restored by an inverter
 * In one gate with CHECK this term needed a stack of three small PMOS, and one weak device
@@ -48,8 +54,8 @@ xpb4 BAD NBAD VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 
 xnb4 BAD NBAD VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * VALID = NOR(CHECK, BAD)
-xpv1 val1 CHECK VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; wider, off XN, DN and DP
-xpv2 VALID BAD val1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as xpv1
+xpv1 val1 CHECK VDDG VSS sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; wider, off XN, DN and DP
+xpv2 VALID BAD val1 VSS sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as xpv1
 xnv1 VALID CHECK VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnv2 VALID BAD VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -62,8 +68,8 @@ xnl2 NREADY READY VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0
 * READY = NOR(LOWG, NREADY)
 * xno1 drives READY low for as long as LOWG is high, which covers power-down and the start
 * of every enable. Left floating there, READY kept whatever level gmin or leakage gave it.
-xpo1 rdy1 LOWG VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; wide, READY drives the NAND from 0 V
-xpo2 READY NREADY rdy1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as xpo1
+xpo1 rdy1 LOWG VDDG VSS sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; wide, READY drives the NAND from 0 V
+xpo2 READY NREADY rdy1 VSS sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as xpo1
 xno1 READY LOWG VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xno2 READY NREADY VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends houpad_ready
