@@ -69,8 +69,8 @@ proc draw_houpad_core {} {
         houpad_drviso,READY     {3461 4670 3581 4790}
         houpad_drviso,CLAMP     {4191 4670 4311 4790}
         houpad_drviso,ENB       {4960 4670 5080 4790}
-        houpad_drviso,OUTN      {1487 0 1607 120}
-        houpad_drviso,OUTP      {2771 0 2891 120}
+        houpad_drviso,OUTN      {1942 0 2062 120}
+        houpad_drviso,OUTP      {3505 0 3625 120}
         houpad_drviso,EN        {5382 0 5502 120}
         houpad_drviso,VDD       {0 4490 5842 4610}
         houpad_drviso,VDDG      {0 4310 5842 4430}

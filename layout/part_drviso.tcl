@@ -109,22 +109,22 @@ proc drviso_ring {diff cont x1 y1 x2 y2} {
 
 proc draw_houpad_drviso {} {
     set xc 2189
-    set h 800
     set y2 3130
     set y1 [expr {$y2 + 452}]
     set yp [expr {$y2 + 929}]
     set ys [expr {$y2 - 1450}]
-    set yb [expr {$y2 - 2404}]
     set xr [expr {$xc + 3653}]
     set ytop [expr {$y2 + 1660}]
 
-    # driver, p-well rows and n-well row
-    drviso_fet xpd pfet_01v8_lvt [expr {$xc - $h}] $yp 0.42 0.35 3 bottom
-    drviso_fet xps pfet_01v8_lvt [expr {$xc + $h}] $yp 0.42 0.35 3 bottom
-    drviso_fet xnd nfet_01v8_lvt [expr {$xc - $h}] $y1 0.42 0.5 5 top
-    drviso_fet xns nfet_01v8_lvt [expr {$xc + $h}] $y1 0.42 0.5 5 top
-    drviso_fet xnn1 nfet_01v8_lvt [expr {$xc - $h}] $y2 0.42 0.5 8 top
-    drviso_fet xnp1 nfet_01v8_lvt [expr {$xc + $h}] $y2 0.42 0.5 8 top
+    # Rows below the deep n-well. The VSS n-well must stay 4.5 um below it.
+    set yq 1500
+    set yc 810
+
+    # driver and NOR D pull-downs in the p-well
+    drviso_fet xnd nfet_01v8_lvt [expr {$xc - 841}] $y1 0.42 0.5 5 top
+    drviso_fet xns nfet_01v8_lvt [expr {$xc + 311}] $y1 0.42 0.5 5 top
+    drviso_fet xnn1 nfet_01v8_lvt [expr {$xc - 800}] $y2 0.42 0.5 8 top
+    drviso_fet xnp1 nfet_01v8_lvt [expr {$xc + 800}] $y2 0.42 0.5 8 top
 
     # NAND and header drive
     set xnr [expr {$xc + 1837}]
@@ -142,14 +142,23 @@ proc draw_houpad_drviso {} {
     }
     drviso_fet xng nfet_01v8_lvt $xng $ys 0.42 1 1 bottom
 
-    # NOR pull-ups and clamps, mirrored about the centre line
-    foreach s {-1 1} tag {n p} {
-        drviso_fet xp${tag}1 pfet_01v8_lvt [expr {$xc + $s * 300}] [expr {$y2 - 640}] 2 0.35 1 top
-        drviso_fet xn${tag}3 nfet_01v8_lvt [expr {$xc + $s * 494}] $ys 1 0.35 1 top
-        drviso_fet xn${tag}2 nfet_01v8_lvt [expr {$xc + $s * 1009}] $ys 0.42 1 1 top
-        drviso_fet xp${tag}2 pfet_01v8_lvt [expr {$xc + $s * 300}] $yb 0.7 0.35 1 top
-        drviso_fet xp${tag}3 pfet_01v8_lvt [expr {$xc + $s * 805}] $yb 1 0.5 1 top
-    }
+    # CLAMP pull-ups in the VDD n-well under the ring
+    drviso_fet xpn1 pfet_01v8_lvt 996 [expr {$y2 - 640}] 2 0.35 1 top
+    drviso_fet xpp1 pfet_01v8_lvt 2785 [expr {$y2 - 640}] 2 0.35 1 top
+
+    # driver PMOS and NOR pull-ups in the VSS n-well
+    drviso_fet xpd pfet_01v8_lvt 496 $yq 0.42 0.35 1 bottom
+    drviso_fet xpn2 pfet_01v8_lvt 996 $yq 0.7 0.35 1 bottom
+    drviso_fet xps pfet_01v8_lvt 1624 $yq 0.42 0.35 3 bottom
+    drviso_fet xpn3 pfet_01v8_lvt 2270 $yq 1 0.5 1 bottom
+    drviso_fet xpp2 pfet_01v8_lvt 2785 $yq 0.7 0.35 1 bottom
+    drviso_fet xpp3 pfet_01v8_lvt 3300 $yq 1 0.5 1 bottom
+
+    # clamps in the substrate
+    drviso_fet xnn2 nfet_01v8_lvt 1682 $yc 0.42 1 1 top
+    drviso_fet xnn3 nfet_01v8_lvt 2257 $yc 1 0.35 1 top
+    drviso_fet xnp3 nfet_01v8_lvt 3310 $yc 1 0.35 1 top
+    drviso_fet xnp2 nfet_01v8_lvt 3960 $yc 0.42 1 1 top
 
     # deep n-well, its n-well ring and the isolated p-well
     set hx1 [expr {$xc - 1603}]
@@ -162,7 +171,6 @@ proc draw_houpad_drviso {} {
     r nwell [expr {$hx1 - 286}] [expr {$hy1 - 286}] [expr {$hx2 + 286}] $hy1
     r nwell [expr {$hx1 - 286}] $hy2 [expr {$xpe + 231}] [expr {$y2 + 1155}]
     r pwell $hx1 $hy1 $hx2 $hy2
-    r nwell [expr {$xc - 531}] [expr {$y2 - 1024}] [expr {$xc + 531}] [expr {$hy1 - 286}]
 
     # n-tap of the ring on its left side; the p-well is tapped by the device guards
     set x [expr {$xc - 1734}]
@@ -170,63 +178,57 @@ proc draw_houpad_drviso {} {
     r locali $x [expr {$y2 - 216}] [expr {$x + 34}] [expr {$y2 + 666}]
     r nsubdiffcont $x [expr {$y2 - 200}] [expr {$x + 34}] [expr {$y2 + 650}]
 
-    # n-well of the NOR pull-ups on VSS, with its p-tap guard
-    r nwell [expr {$xc - 1051}] [expr {$yb - 284}] [expr {$xc + 1051}] [expr {$y2 - 2120}]
-    drviso_ring psubdiff psubdiffcont [expr {$xc - 1111}] [expr {$yb - 344}] [expr {$xc + 1111}] [expr {$y2 - 2060}]
+    # VSS n-well with its p-tap guard, strapped on li1 to the xpd n-tap ring
+    r nwell 240 1200 3570 1795
+    drviso_ring psubdiff psubdiffcont 180 1140 3630 1855
+    r locali 214 1550 335 1600
 
     # supply rails
     set vddg_y [expr {$y2 + 1240}]
     set vdd_y [expr {$y2 + 1420}]
     set vss_y [expr {$y2 + 210}]
-    set vssb_y [expr {$y2 - 2890}]
-    set vssm_y [expr {$y2 - 1758}]
-    set vddgb_y [expr {$y2 - 1032}]
+    set vssb_y 240
+    set vddgb_y 2098
     pin VDDG metal2 0 [expr {$vddg_y - 60}] $xr [expr {$vddg_y + 60}]
     pin VDD metal2 0 [expr {$vdd_y - 60}] $xr [expr {$vdd_y + 60}]
     pin VSS metal2 0 [expr {$vss_y - 60}] [expr {$xne - 197}] [expr {$vss_y + 60}]
     r metal2 0 [expr {$vssb_y - 60}] [expr {$xne - 197}] [expr {$vssb_y + 60}]
-    drviso_m2h $vssm_y 38 [expr {$xng + 266}]
     drviso_m2h $vddgb_y 148 [expr {$xng - 97}]
 
     # left verticals for VSS and VDDG
     r metal1 40 $vssb_y 100 $vss_y
-    foreach y [list $vss_y [expr {$y2 - 31}] $vssm_y $vssb_y] { drviso_via1 70 $y }
+    foreach y [list $vss_y [expr {$y2 - 31}] $vssb_y] { drviso_via1 70 $y }
     r metal1 150 $vddgb_y 210 $vddg_y
-    foreach y [list $vddg_y [expr {$y2 + 450}] $vddgb_y] { drviso_via1 180 $y }
+    foreach y [list $vddg_y $vddgb_y] { drviso_via1 180 $y }
+    drviso_tie 180 1530 214 1620
+    r metal1 40 1518 226 1632
 
     # n-well ring tie to VDD, p-well guard ties to VDDG
     set x [expr {$xc - 1717}]
     drviso_tie [expr {$x - 17}] [expr {$y2 - 188}] [expr {$x + 17}] [expr {$y2 + 638}]
     drviso_m1v $x [expr {$y2 - 200}] $vdd_y
     drviso_via1 $x $vdd_y
-    set x [expr {[drviso_get xnn1 x1] + 17}]
-    drviso_tie [expr {$x - 17}] [expr {$y2 - 60}] [expr {$x + 17}] [expr {$y2 + 60}]
-    drviso_m1v $x [expr {$y2 - 60}] [expr {$y2 + 450}]
-    drviso_via1 $x [expr {$y2 + 450}]
-    drviso_m2h [expr {$y2 + 450}] 180 $x
     set xa [drviso_get xnd x2]
     set xb [drviso_get xns x1]
     drviso_tie [expr {$xa - 34}] [expr {$y1 - 60}] $xa [expr {$y1 + 60}]
     drviso_tie $xb [expr {$y1 - 60}] [expr {$xb + 34}] [expr {$y1 + 60}]
-    drviso_m1h $y1 [expr {$xa - 40}] [expr {$xb + 40}]
-    drviso_m1v $xc $y1 $vddg_y
-    drviso_via1 $xc $vddg_y
+    r metal1 [expr {$xa - 46}] [expr {$y1 - 72}] [expr {$xb + 46}] [expr {$y1 + 72}]
+    set x [expr {($xa + $xb) / 2}]
+    drviso_m1v $x $y1 $vddg_y
+    drviso_via1 $x $vddg_y
 
-    # first stage: XN in, DN out
-    foreach i {0 2} {
-        drviso_strip xpd $i [drviso_get xpd d1] $vddg_y
-        drviso_via1 [drviso_col xpd $i] $vddg_y
-    }
-    set dy [drviso_dy xpd]
-    foreach i {1 3} { drviso_via1 [drviso_col xpd $i] $dy }
-    drviso_m2h $dy [drviso_col xpd 1] [drviso_col xpd 3]
-    drviso_gatebar xpd
-    drviso_gatebar xnd
-    set x [expr {[drviso_col xpd 0] + 64}]
-    drviso_m1v $x [drviso_get xnd p1] [drviso_get xpd p2]
-    drviso_via1 $x [expr {$y2 + 760}]
-    drviso_m2h [expr {$y2 + 760}] 0 $x
+    # XN from its pin to the first-stage gates, xpd down the left side
+    set xn_y [expr {$y2 + 760}]
+    drviso_m2h $xn_y 0 1032
     pin XN metal2 0 [expr {$y2 + 700}] 120 [expr {$y2 + 820}]
+    drviso_gatebar xnd
+    drviso_via1 1000 $xn_y
+    drviso_m1v 1000 [drviso_py xnd] $xn_y
+    drviso_via1 345 $xn_y
+    drviso_m1v 345 [drviso_py xpd] $xn_y
+    drviso_m1h [drviso_py xpd] 322 [expr {496 + 31}]
+
+    # first stage: sources to VSS, drains onto the xnn1 gate bar
     foreach i {0 2 4} {
         drviso_strip xnd $i [expr {$vss_y - 32}] [drviso_get xnd d2]
         drviso_via1 [drviso_col xnd $i] $vss_y
@@ -234,25 +236,27 @@ proc draw_houpad_drviso {} {
     foreach i {1 3 5} {
         drviso_strip xnd $i [drviso_get xnn1 p1] [drviso_get xnd d2]
     }
+    drviso_strip xpd 0 [drviso_get xpd d1] $vddgb_y
+    drviso_via1 [drviso_col xpd 0] $vddgb_y
+
+    # DN over the first stage to the second-stage gates and up to its pin
+    set dn_y [expr {$y2 + 650}]
+    set pin_y1 [expr {$y2 + 1540}]
+    set pin_y [expr {$y2 + 1600}]
     set x [drviso_col xnd 3]
     drviso_via1 $x [drviso_dy xnd]
-    drviso_m2v $x [drviso_dy xnd] $dy
-    set dnx $x
-
-    # second stage: DN in, DP out
-    foreach i {0 2} {
-        drviso_strip xps $i [drviso_get xps d1] $vddg_y
-        drviso_via1 [drviso_col xps $i] $vddg_y
-    }
-    foreach i {1 3} { drviso_via1 [drviso_col xps $i] $dy }
-    drviso_m2h $dy [drviso_col xps 1] [drviso_col xps 3]
-    drviso_gatebar xps
+    drviso_m2v $x [drviso_dy xnd] $dn_y
     drviso_gatebar xns
-    set x [expr {[drviso_col xps 0] + 64}]
-    drviso_m1v $x [drviso_get xns p1] [drviso_get xps p2]
-    drviso_via1 $x [expr {$y2 + 730}]
-    drviso_via1 $dnx [expr {$y2 + 730}]
-    drviso_m2h [expr {$y2 + 730}] $dnx $x
+    set xg [expr {[drviso_col xns 0] + 55}]
+    drviso_m1v $xg [drviso_py xns] $dn_y
+    drviso_via1 $xg $dn_y
+    drviso_via1 1325 $dn_y
+    drviso_m2h $dn_y 1293 [expr {$xg + 32}]
+    drviso_m1v 1325 $dn_y $pin_y
+    drviso_via1 1325 $pin_y
+    pin DN metal2 1265 $pin_y1 1385 $ytop
+
+    # second stage NMOS: sources to VSS, drains onto the xnp1 gate bar
     foreach i {0 2 4} {
         drviso_strip xns $i [expr {$vss_y - 32}] [drviso_get xns d2]
         drviso_via1 [drviso_col xns $i] $vss_y
@@ -260,36 +264,67 @@ proc draw_houpad_drviso {} {
     foreach i {1 3 5} {
         drviso_strip xns $i [drviso_get xnp1 p1] [drviso_get xns d2]
     }
-    set x [drviso_col xns 3]
-    drviso_via1 $x [drviso_dy xns]
-    drviso_m2v $x [drviso_dy xns] $dy
 
-    # DN and DP up to their pins
-    set pin_y1 [expr {$y2 + 1540}]
-    set pin_y [expr {$y2 + 1600}]
-    foreach inst {xpd xps} name {DN DP} {
-        set x [drviso_col $inst 1]
-        drviso_strip $inst 1 [drviso_get $inst d1] $pin_y
-        drviso_via1 $x $pin_y
-        pin $name metal2 [expr {$x - 60}] $pin_y1 [expr {$x + 60}] $ytop
-    }
+    # DP up to its pin
+    set x [drviso_col xns 5]
+    drviso_via1 $x [drviso_dy xns]
+    drviso_m2v $x [drviso_dy xns] $dn_y
+    drviso_m2h $dn_y [expr {$x - 32}] 2957
+    drviso_via1 2925 $dn_y
+    drviso_m1v 2925 $dn_y $pin_y
+    drviso_via1 2925 $pin_y
+    pin DP metal2 2865 $pin_y1 2985 $ytop
 
     # NOR D pull-downs: sources on metal2, drains down to the output buses
-    drviso_gatebar xnn1 "" [expr {$xc - 17}]
-    drviso_gatebar xnp1 [expr {$xc + 17}] ""
+    set dnlane 560
+    set dplane [drviso_col xns 1]
+    drviso_gatebar xnn1 [expr {$dnlane - 23}] ""
+    drviso_gatebar xnp1 [expr {$dplane - 23}] ""
     set dy [drviso_dy xnn1]
     foreach inst {xnn1 xnp1} {
         foreach i {0 2 4 6 8} { drviso_via1 [drviso_col $inst $i] $dy }
     }
     drviso_m2h $dy 38 [drviso_col xnp1 8]
     set obus [expr {$y2 - 307}]
-    foreach inst {xnn1 xnp1} {
+    set outn 2002
+    set outp 3565
+    foreach inst {xnn1 xnp1} x2 [list [expr {$outn + 23}] [expr {$outp + 23}]] {
         foreach i {1 3 5 7} { drviso_strip $inst $i [expr {$obus - 23}] [drviso_get $inst d2] }
-        drviso_m1h $obus [expr {[drviso_col $inst 1] - 23}] [expr {[drviso_col $inst 7] + 23}]
+        drviso_m1h $obus [expr {[drviso_col $inst 1] - 23}] $x2
+    }
+
+    # DN down the left lane to xpd, xpn2 and the xps gates
+    set yj 1640
+    set xj 746
+    drviso_m1v $dnlane [drviso_get xpd d1] [drviso_get xnn1 p2]
+    drviso_m1h $yj [expr {$dnlane - 23}] [expr {$xj + 23}]
+    drviso_m1v $xj 1413 $yj
+    r metal1 [expr {$xj - 23}] 1390 [expr {[drviso_col xps 3] - 33}] 1436
+    drviso_gatebar xps
+
+    # DP down the centre lane to the xps drains and the xpp2 gate
+    set dp_y 1770
+    set xk 2535
+    drviso_m1v $dplane $dp_y [drviso_get xnp1 p2]
+    foreach i {1 3} {
+        drviso_strip xps $i [drviso_get xps d1] $dp_y
+        drviso_via1 [drviso_col xps $i] $dp_y
+    }
+    drviso_via1 $dplane $dp_y
+    drviso_via1 $xk $dp_y
+    drviso_m2h $dp_y [expr {[drviso_col xps 1] - 32}] [expr {$xk + 32}]
+    set y [drviso_py xpp2]
+    drviso_m1v $xk $y $dp_y
+    drviso_m1h $y [expr {$xk - 23}] [expr {2785 + 31}]
+
+    # driver sources from VDDG
+    foreach i {0 2} {
+        drviso_strip xps $i [drviso_get xps d1] $vddgb_y
+        drviso_via1 [drviso_col xps $i] $vddgb_y
     }
 
     # NAND: READY and EN gates, CLAMP out
-    set x [expr {($xc + $h + 323 + [drviso_get xpr x1]) / 2}]
+    set x [expr {($xc + 1123 + [drviso_get xpr x1]) / 2}]
     drviso_m1v $xnr [drviso_get xnr p1] [drviso_get xpr p2]
     drviso_m1h [expr {$y2 + 700}] [expr {$x - 23}] [expr {$xnr + 23}]
     drviso_m1v $x [expr {$y2 + 677}] $pin_y
@@ -318,7 +353,7 @@ proc draw_houpad_drviso {} {
     set clamp_y [expr {$y2 - 412}]
     drviso_strip xna 1 $clamp_y [drviso_get xna d2]
     drviso_via1 $cx $clamp_y
-    drviso_m2h $clamp_y [expr {$xc - 1041}] [expr {$cx + 32}]
+    drviso_m2h $clamp_y 964 [expr {$cx + 32}]
     set dy [drviso_dy xna]
     drviso_m1h $dy [drviso_col xnr 1] [drviso_col xna 0]
     drviso_strip xnr 0 [expr {$vss_y - 32}] [drviso_get xnr d2]
@@ -366,106 +401,83 @@ proc draw_houpad_drviso {} {
     set dy [drviso_dy xng]
     r metal1 [drviso_col xng 1] [expr {$dy - 23}] $x2 [expr {$dy + 23}]
     drviso_tie [expr {$x2 - 34}] [expr {$ys - 100}] $x2 [expr {$ys + 100}]
-    drviso_m1v [expr {$x2 - 17}] $vssm_y [expr {$ys + 100}]
-    drviso_via1 [expr {$x2 - 17}] $vssm_y
+    drviso_m1v [expr {$x2 - 17}] $vssb_y [expr {$ys + 100}]
+    drviso_via1 [expr {$x2 - 17}] $vssb_y
 
-    # NOR pull-ups, clamps and cross-coupling, one half at a time
-    foreach s {-1 1} tag {n p} dl {40 40} {
-        set out [expr {$xc + $s * 642}]
-        set lane [expr {$xc + $s * 80}]
-        set dnlane_y [expr {$s < 0 ? $y2 - 2040 : $y2 - 2134}]
-        set p1 xp${tag}1
-        set p2 xp${tag}2
-        set p3 xp${tag}3
-        set n2 xn${tag}2
-        set n3 xn${tag}3
-        # column indices seen from the centre line
-        set in [expr {$s < 0 ? 1 : 0}]
-        set outc [expr {$s < 0 ? 0 : 1}]
-
-        # D lane from the gate bar down to the pull-up gate
-        drviso_m1v $lane $dnlane_y [drviso_get xnn1 p2]
-        drviso_via1 $lane $dnlane_y
-        set gx [expr {$xc + $s * 300}]
-        drviso_m2h $dnlane_y [expr {min($lane, $gx) - 32}] [expr {max($lane, $gx) + 32}]
-        drviso_via1 $gx $dnlane_y
-        drviso_m1v $gx [drviso_py $p2] $dnlane_y
-
-        # output trunk: bus down to the pin
-        drviso_m1v $out $pin_b $obus
-        drviso_via1 $out $pin_b
-
-        # CLAMP pull-up gate and clamp gate
-        drviso_via1 $gx $clamp_y
-        set x [expr {$xc + $s * 1009}]
-        drviso_via1 $x $clamp_y
-        drviso_m1v $x [drviso_py $n2] $clamp_y
-
-        # pull-up source from VDDG
-        set x [drviso_col $p1 $outc]
-        drviso_strip $p1 $outc $vddgb_y [drviso_get $p1 d2]
+    # CLAMP pull-ups: sources from VDDG, drains straight down to the D pull-ups
+    foreach p1 {xpn1 xpp1} p2 {xpn2 xpp2} {
+        set x [drviso_col $p1 1]
+        drviso_strip $p1 1 $vddgb_y [drviso_get $p1 d2]
         drviso_via1 $x $vddgb_y
-
-        # pull-up chain: p1 to p2 along a side lane
-        set plane [expr {$xc + $s * 200}]
-        set y [expr {$y2 - 677}]
-        drviso_m1h $y [expr {min($plane, [drviso_col $p1 $in]) - 23}] [expr {max($plane, [drviso_col $p1 $in]) + 23}]
-        set yj [expr {$yb - 40}]
-        drviso_m1v $plane $yj $y
-        drviso_m1h $yj [expr {min($plane, [drviso_col $p2 $in]) - 23}] [expr {max($plane, [drviso_col $p2 $in]) + 23}]
-
-        # p2 to p3 over the trunk on metal2
-        set xa [drviso_col $p2 $outc]
-        set xb [drviso_col $p3 $outc]
-        drviso_via1 $xa $yj
-        drviso_via1 $xb $yj
-        drviso_m2h $yj [expr {min($xa, $xb)}] [expr {max($xa, $xb)}]
-
-        # output drains of p3, n3 and n2 joined to the trunk
-        drviso_m1h $yj [expr {min($out, [drviso_col $p3 $in]) - 23}] [expr {max($out, [drviso_col $p3 $in]) + 23}]
-        set y [expr {$ys - 35}]
-        drviso_m1h $y [expr {min([drviso_col $n2 $in], [drviso_col $n3 $outc]) - 23}] [expr {max([drviso_col $n2 $in], [drviso_col $n3 $outc]) + 23}]
-
-        # clamp sources and guards to VSS
-        foreach inst [list $n2 $n3] c [list $outc $in] {
-            set x [drviso_col $inst $c]
-            drviso_strip $inst $c $vssm_y [drviso_get $inst d2]
-            drviso_via1 $x $vssm_y
-            set xs [expr {$s * ($c == $outc ? 1 : -1) < 0 ? [drviso_get $inst x1] : [drviso_get $inst x2] - 34}]
-            set dy [drviso_dy $inst]
-            r viali $xs [expr {$dy - 30}] [expr {$xs + 34}] [expr {$dy + 30}]
-            r metal1 [expr {min($xs - 6, $x)}] [expr {$dy - 42}] [expr {max($xs + 40, $x)}] [expr {$dy + 42}]
-        }
-
-        # n-tap of the VSS n-well and its p-tap guard, down to the bottom rail
-        set xs [expr {$s < 0 ? [drviso_get $p3 x1] : [drviso_get $p3 x2] - 34}]
-        drviso_tie $xs [expr {$yb - 100}] [expr {$xs + 34}] [expr {$yb + 100}]
-        drviso_m1v [expr {$xs + 17}] $vssb_y [expr {$yb + 100}]
-        drviso_via1 [expr {$xs + 17}] $vssb_y
-        set xg [expr {$s < 0 ? $xc - 1111 : $xc + 1077}]
-        drviso_tie [expr {$xg}] [expr {$yb - 344}] [expr {$xg + 34}] [expr {$yb - 310}]
-        r metal1 [expr {min($xg, $xs)}] [expr {$yb - 356}] [expr {max($xg + 34, $xs + 34)}] [expr {$yb - 298}]
+        drviso_strip $p1 0 [drviso_get $p2 d1] [drviso_get $p1 d2]
+        set x [expr {([drviso_col $p1 0] + [drviso_col $p1 1]) / 2}]
+        drviso_via1 $x $clamp_y
     }
 
-    # cross-coupling: each output to the other half's gates
-    foreach s {-1 1} ya {1126 1220} yb2 {1852 1946} {
-        set from [expr {$xc - $s * 642}]
-        set tag [expr {$s < 0 ? "n" : "p"}]
-        set y [expr {$y2 - $ya}]
-        set gx [expr {$xc + $s * 494}]
-        drviso_via1 $from $y
-        drviso_via1 $gx $y
-        drviso_m2h $y [expr {min($from, $gx)}] [expr {max($from, $gx)}]
-        drviso_m1v $gx [drviso_py xn${tag}3] $y
-        set y [expr {$y2 - $yb2}]
-        set gx [expr {$xc + $s * 805}]
-        drviso_via1 $from $y
-        drviso_via1 $gx $y
-        drviso_m2h $y [expr {min($from, $gx)}] [expr {max($from, $gx)}]
-        drviso_m1v $gx [drviso_py xp${tag}3] $y
+    # D pull-ups to the cross-coupled pull-ups
+    set pn2_y 2000
+    drviso_strip xpn2 1 [drviso_get xpn2 d1] [expr {$pn2_y + 32}]
+    drviso_strip xpn3 1 [drviso_get xpn3 d1] [expr {$pn2_y + 32}]
+    drviso_via1 [drviso_col xpn2 1] $pn2_y
+    drviso_via1 [drviso_col xpn3 1] $pn2_y
+    drviso_m2h $pn2_y [drviso_col xpn2 1] [drviso_col xpn3 1]
+    set y 1720
+    drviso_strip xpp2 1 [drviso_get xpp2 d1] [expr {$y + 23}]
+    drviso_strip xpp3 0 [drviso_get xpp3 d1] [expr {$y + 23}]
+    drviso_m1h $y [expr {[drviso_col xpp2 1] - 23}] [expr {[drviso_col xpp3 0] + 23}]
+
+    # cross-coupled pull-up drains to the output trunks
+    set y 1680
+    drviso_strip xpn3 0 [drviso_get xpn3 d1] [expr {$y + 23}]
+    drviso_m1h $y [expr {$outn - 23}] [expr {[drviso_col xpn3 0] + 23}]
+    set y 1720
+    drviso_strip xpp3 1 [drviso_get xpp3 d1] [expr {$y + 23}]
+    drviso_m1h $y [expr {[drviso_col xpp3 1] - 23}] [expr {$outp + 23}]
+
+    # output trunks down to the pins
+    foreach x [list $outn $outp] name {OUTN OUTP} {
+        drviso_m1v $x $pin_b $obus
+        drviso_via1 $x $pin_b
+        pin $name metal2 [expr {$x - 60}] [expr {$y2 - 3130}] [expr {$x + 60}] [expr {$y2 - 3010}]
     }
 
-    # output pins
-    pin OUTN metal2 [expr {$xc - 702}] [expr {$y2 - 3130}] [expr {$xc - 582}] [expr {$y2 - 3010}]
-    pin OUTP metal2 [expr {$xc + 582}] [expr {$y2 - 3130}] [expr {$xc + 702}] [expr {$y2 - 3010}]
+    # clamps: drains to the trunks, sources and guards to VSS
+    set yo 540
+    drviso_m1h $yo [expr {[drviso_col xnn2 1] - 23}] [expr {[drviso_col xnn3 0] + 23}]
+    drviso_m1h $yo [expr {[drviso_col xnp3 1] - 23}] [expr {[drviso_col xnp2 0] + 23}]
+    foreach inst {xnn2 xnn3 xnp3 xnp2} d {1 0 1 0} s {0 1 0 1} {
+        drviso_strip $inst $d $yo [drviso_get $inst d1]
+        set x [drviso_col $inst $s]
+        drviso_strip $inst $s [expr {$vssb_y - 32}] [drviso_get $inst d1]
+        drviso_via1 $x $vssb_y
+    }
+    foreach inst {xnn2 xnn3 xnp3 xnp2} s {0 1 0 1} half {185 243 243 185} {
+        set x [drviso_col $inst $s]
+        set y [expr {$yc - $half}]
+        drviso_tie [expr {$x - 17}] $y [expr {$x + 17}] [expr {$y + 34}]
+    }
+
+    # cross-coupling: each output to the other half's gates, under the pull-up row
+    set outp_y 1130
+    set outn_y 1230
+    foreach xg {2264 3305} y [list $outp_y $outn_y] xt [list $outp $outn] {
+        drviso_m1v $xg [drviso_py xnn3] [drviso_py xpn3]
+        drviso_via1 $xg $y
+        drviso_via1 $xt $y
+        drviso_m2h $y [expr {min($xg, $xt) - 32}] [expr {max($xg, $xt) + 32}]
+    }
+
+    # CLAMP down to the clamp gates
+    set y 1030
+    set xv 3660
+    foreach inst {xnn2 xnp2} {
+        set x [lindex [drviso_get $inst cols] 0]
+        set x [expr {$x + [drviso_get $inst pitch] / 2}]
+        drviso_m1v $x [drviso_py $inst] $y
+        drviso_via1 $x $y
+    }
+    drviso_m1v $xv $y $clamp_y
+    drviso_via1 $xv $y
+    drviso_via1 $xv $clamp_y
+    drviso_m2h $y 1650 3992
 }
