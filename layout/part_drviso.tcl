@@ -202,6 +202,9 @@ proc draw_houpad_drviso {} {
     foreach y [list $vddg_y $vddgb_y] { drviso_via1 180 $y }
     drviso_tie 180 1530 214 1620
     r metal1 40 1518 226 1632
+    drviso_tie 1183 1140 1217 1174
+    drviso_m1v 1200 [expr {$vssb_y - 32}] 1186
+    drviso_via1 1200 $vssb_y
 
     # n-well ring tie to VDD, p-well guard ties to VDDG
     set x [expr {$xc - 1717}]
