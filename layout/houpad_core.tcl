@@ -57,11 +57,11 @@ proc draw_houpad_core {} {
 
     # Block ports as drawn (internal units, block origin)
     array set port {
-        houpad_schmitt,XN       {3850 2486 3970 2606}
-        houpad_schmitt,PADI     {4560 2782 4680 2902}
+        houpad_schmitt,XN       {3850 2866 3970 2986}
+        houpad_schmitt,PADI     {4560 3162 4680 3282}
         houpad_schmitt,REF      {0 210 120 330}
-        houpad_schmitt,VDD      {440 1520 5140 1640}
-        houpad_schmitt,VDDG     {68 2634 5140 2754}
+        houpad_schmitt,VDD      {440 1900 5140 2020}
+        houpad_schmitt,VDDG     {68 3014 5140 3134}
         houpad_schmitt,VSS      {0 20 5140 140}
         houpad_drviso,XN        {0 3830 120 3950}
         houpad_drviso,DN        {1265 4670 1385 4790}

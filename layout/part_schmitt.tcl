@@ -54,8 +54,12 @@ proc schmitt_bar {xc x1 x2 y1 y2} {
 proc schmitt_input_row {xc y letters padi_x ref_x vddg_x} {
     set west [expr {$xc - 1083}]
     set east [expr {$xc + 1083}]
-    dev xpin_w$y pfet_01v8_lvt $west $y w 0.9 l 1 nf 7 guard 0
-    dev xpin_e$y pfet_01v8_lvt $east $y w 0.9 l 1 nf 7 guard 0
+    dev xpin_w$y pfet_01v8_lvt $west $y w 0.9 l 1 nf 7 guard 0 viasrc 0 viadrn 0
+    dev xpin_e$y pfet_01v8_lvt $east $y w 0.9 l 1 nf 7 guard 0 viasrc 0 viadrn 0
+
+    # The strips carry no metal1 of the generator. A full-height strip
+    # couples every drain to its source neighbours, so each strip gets one
+    # contact where its via lands.
 
     # strips and fingers of the two halves, pairs from west to east
     set sources {}
@@ -77,12 +81,13 @@ proc schmitt_input_row {xc y letters padi_x ref_x vddg_x} {
 
     # dummies tied to their outer strips
     set outer [expr {$west - 903}]
-    r metal1 [expr {$outer - 23}] [expr {$y + 90}] [expr {$outer + 33}] [expr {$y + 177}]
+    r metal1 [expr {$outer - 23}] $y [expr {$outer + 33}] [expr {$y + 177}]
     set outer [expr {$east + 903}]
-    r metal1 [expr {$outer - 33}] [expr {$y + 90}] [expr {$outer + 23}] [expr {$y + 177}]
+    r metal1 [expr {$outer - 33}] $y [expr {$outer + 23}] [expr {$y + 177}]
 
     # VDDG in the middle, XN above and XP below
     foreach x $sources {
+        schmitt_mcon $x $y
         schmitt_via $x [expr {$y - 26}] [expr {$y + 26}] h h
     }
     r metal2 [expr {$vddg_x - 32}] [expr {$y - 14}] [expr {[lindex $sources end] + 32}] [expr {$y + 14}]
@@ -93,10 +98,12 @@ proc schmitt_input_row {xc y letters padi_x ref_x vddg_x} {
     foreach pair $pairs letter $letters {
         lassign $pair drain left right
         if {$letter eq "A"} {
+            schmitt_mcon $drain [expr {$y + 68}]
             schmitt_via $drain [expr {$y + 42}] [expr {$y + 94}] h h
             lappend xn $drain
             lappend padi $left $right
         } else {
+            schmitt_mcon $drain [expr {$y - 68}]
             schmitt_via $drain [expr {$y - 94}] [expr {$y - 42}] h h
             lappend xp $drain
             lappend ref $left $right
@@ -121,6 +128,80 @@ proc schmitt_input_row {xc y letters padi_x ref_x vddg_x} {
     return [list $xn $xp]
 }
 
+# One feedback PMOS row at y. The west pair drains the net named by west
+# and the east pair the other one. Gate pads are on top and carry li only.
+proc schmitt_feedback_row {xc y west vddg_x} {
+    set xn_x [expr {$xc + 80}]
+    set xp_x [expr {$xc - 80}]
+    set east [expr {$west eq "XN" ? "XP" : "XN"}]
+    set spine(XN) $xn_x
+    set spine(XP) $xp_x
+    set centre(w) [expr {$xc - 717}]
+    set centre(e) [expr {$xc + 717}]
+
+    # Without the bottom pads the cell origin sits 0.18 um above the
+    # diffusion centre, so the cells are placed that much higher.
+    dev xpfb_w$y pfet_01v8_lvt $centre(w) [expr {$y + 36}] w 0.42 l 1.5 nf 3 guard 0 botc 0 viagate 0
+    dev xpfb_e$y pfet_01v8_lvt $centre(e) [expr {$y + 36}] w 0.42 l 1.5 nf 3 guard 0 botc 0 viagate 0
+
+    foreach side {w e} sign {1 -1} drain [list $west $east] {
+        set a $centre($side)
+
+        # dummy gate to its outer strip
+        set x [expr {$a - $sign * 483}]
+        r metal1 [expr {$x + 23 * $sign}] [expr {$y + 77}] [expr {$x - 77 * $sign}] [expr {$y + 135}]
+        r viali [expr {$x - 17}] [expr {$y + 89}] [expr {$x + 17}] [expr {$y + 123}]
+
+        # sources climb to the VDDG line above the row
+        foreach {sx near far} [list [expr {$a - $sign * 537}] -23 5 [expr {$a - $sign * 179}] -33 5 [expr {$a + $sign * 537}] -5 23] {
+            set x1 [expr {$sx + $sign * $near}]
+            set x2 [expr {$sx + $sign * $far}]
+            r metal1 [expr {min($x1, $x2)}] [expr {$y - 42}] [expr {max($x1, $x2)}] [expr {$y + 258}]
+            schmitt_via [expr {($x1 + $x2) / 2}] [expr {$y + 200}] [expr {$y + 252}] v h
+        }
+
+        # drain to its spine, XP above and XN below the centre where the
+        # two tracks pass each other
+        set dx [expr {$a + $sign * 179}]
+        set to $spine($drain)
+        if {($to - $xc) * $sign > 0 && $drain eq "XP"} {
+            set y1 [expr {$y + 1}]
+            set y2 [expr {$y + 53}]
+            set t1 [expr {$y + 25}]
+        } else {
+            set y1 [expr {$y - 55}]
+            set y2 [expr {$y - 3}]
+            set t1 [expr {$y - 55}]
+        }
+        schmitt_via $dx $y1 $y2 h h
+        schmitt_via $to $y1 $y2 v h
+        r metal2 [expr {min($dx, $to) - 32}] $t1 [expr {max($dx, $to) + 32}] [expr {$t1 + 28}]
+
+        # pair gates to the spine of the other net, one level up where the
+        # bar has to cross the other spine
+        set gate [expr {$drain eq "XN" ? "XP" : "XN"}]
+        set to $spine($gate)
+        set inner [expr {$a + $sign * 508}]
+        set outer [expr {$a - $sign * 150}]
+        if {($to - $xc) * $sign > 0 && $gate eq "XP"} {
+            set stub [expr {$a + $sign * 358}]
+            r locali [expr {$stub - 17}] [expr {$y + 123}] [expr {$stub + 17}] [expr {$y + 191}]
+            r locali [expr {min($stub, $to) - 17}] [expr {$y + 157}] [expr {max($stub, $to) + 17}] [expr {$y + 191}]
+            schmitt_mcon $to [expr {$y + 174}]
+        } else {
+            r locali [expr {min($outer, $to - 17)}] [expr {$y + 89}] [expr {max($outer, $to + 17)}] [expr {$y + 123}]
+            schmitt_mcon $to [expr {$y + 106}]
+        }
+        r locali [expr {min($outer, $inner)}] [expr {$y + 89}] [expr {max($outer, $inner)}] [expr {$y + 123}]
+    }
+    r metal2 [expr {$vddg_x - 32}] [expr {$y + 200}] [expr {$xc + 1254 + 50}] [expr {$y + 252}]
+
+    # XP drain and gate land close together on the spine
+    if {$west eq "XN"} {
+        r metal1 [expr {$xp_x - 23}] [expr {$y + 53}] [expr {$xp_x + 23}] [expr {$y + 83}]
+    }
+}
+
 proc draw_houpad_schmitt {} {
     set xc 2440
     set right [expr {$xc + 2700}]
@@ -134,7 +215,8 @@ proc draw_houpad_schmitt {} {
     set tapp 80
     set yn 570
     set yf [expr {$yn + 670}]
-    set tapn [expr {$yf + 340}]
+    set yf2 [expr {$yf + 380}]
+    set tapn [expr {$yf2 + 340}]
     set yp2 [expr {$tapn + 310}]
     set yp1 [expr {$yp2 + 530}]
     set top [expr {$yp1 + 490}]
@@ -148,71 +230,15 @@ proc draw_houpad_schmitt {} {
     lassign [schmitt_input_row $xc $yp1 {B B B A A A} $padi_x $ref_x $vddg_x] xn1 xp1
     schmitt_input_row $xc $yp2 {A A A B B B} $padi_x $ref_x $vddg_x
 
-    # Feedback PMOS, outer pairs into XN (gate XP), inner pairs into XP
-    # (gate XN), dummies at the ends. Symmetric about the centre line, so
-    # both groups share one centroid with no residual error. The gate pads
-    # carry li only, and the inner pairs keep just their top pads, to take
-    # pad capacitance off XN.
-    set pitch 358
-    set inner [expr {$xc - 180}]
-    set fbw [expr {$inner - $pitch}]
-    set faw [expr {$inner - 2 * $pitch - 120 - 537}]
-    set fbe [expr {2 * $xc - $fbw}]
-    set fae [expr {2 * $xc - $faw}]
-    dev xpfb_bw pfet_01v8_lvt $fbw [expr {$yf + 36}] w 0.42 l 1.5 nf 2 guard 0 botc 0 viagate 0
-    dev xpfb_be pfet_01v8_lvt $fbe [expr {$yf + 36}] w 0.42 l 1.5 nf 2 guard 0 botc 0 viagate 0
-    dev xpfb_aw pfet_01v8_lvt $faw $yf w 0.42 l 1.5 nf 3 guard 0 viagate 0
-    dev xpfb_ae pfet_01v8_lvt $fae $yf w 0.42 l 1.5 nf 3 guard 0 viagate 0
-
-    # The pads carry no metal1, so each dummy gate gets a contact of its own
-    # up to its source climb.
-    foreach sign {-1 1} {
-        set x [expr {($sign < 0 ? $faw : $fae) + $sign * 483}]
-        r metal1 [expr {$x - 23 * $sign}] [expr {$yf + 77}] [expr {$x + 77 * $sign}] [expr {$yf + 135}]
-        r viali [expr {$x - 17}] [expr {$yf + 89}] [expr {$x + 17}] [expr {$yf + 123}]
+    # Feedback PMOS as a cross-quad over two rows. The lower row has the
+    # pair into XN (gate XP) in its west half and the pair into XP (gate XN)
+    # in its east half, and the upper row has them the other way round. Both
+    # groups share the centroid midway between the rows on the centre line,
+    # with no residual error. Each half is a dummy at the row end and a pair
+    # sharing its drain, so every drain lies 2.7 um from the centre line.
+    foreach {row west} [list $yf XN $yf2 XP] {
+        schmitt_feedback_row $xc $row $west $vddg_x
     }
-
-    # Every source climbs beside the gate contacts to a via into the VDDG
-    # line above the row, on the side away from a signal gate.
-    set climbs {}
-    foreach sign {-1 1} {
-        set a [expr {$sign < 0 ? $faw : $fae}]
-        set b [expr {$sign < 0 ? $fbw : $fbe}]
-        set s0 [expr {$a + $sign * 537}]
-        set s1 [expr {$a + $sign * 179}]
-        set s3 [expr {$a - $sign * 537}]
-        lappend climbs [list $s0 -23 5] [list $s1 -33 5] [list $s3 -5 23]
-        lappend climbs [list [expr {$b + $sign * 358}] -23 5] [list [expr {$b - $sign * 358}] -5 23]
-    }
-    foreach climb $climbs {
-        lassign $climb sx near far
-        set sign [expr {$sx < $xc ? 1 : -1}]
-        set x1 [expr {$sx + $sign * $near}]
-        set x2 [expr {$sx + $sign * $far}]
-        r metal1 [expr {min($x1, $x2)}] [expr {$yf - 42}] [expr {max($x1, $x2)}] [expr {$yf + 258}]
-        schmitt_via [expr {($x1 + $x2) / 2}] [expr {$yf + 200}] [expr {$yf + 252}] v h
-    }
-    r metal2 [expr {$vddg_x - 32}] [expr {$yf + 200}] [expr {$fae + 537 + 50}] [expr {$yf + 252}]
-
-    # drains and gates
-    foreach x [list [expr {$faw + 179}] [expr {$fae - 179}]] {
-        schmitt_via $x [expr {$yf + 1}] [expr {$yf + 53}] h h
-    }
-    foreach x [list $fbw $fbe] {
-        schmitt_via $x [expr {$yf - 55}] [expr {$yf - 3}] h h
-    }
-    r metal2 [expr {$faw + 179 - 32}] [expr {$yf + 25}] [expr {$fae - 179 + 32}] [expr {$yf + 53}]
-    r metal2 [expr {$fbw - 32}] [expr {$yf - 55}] [expr {$fbe + 32}] [expr {$yf - 27}]
-    schmitt_via $xn_x [expr {$yf + 1}] [expr {$yf + 53}] v h
-    schmitt_via $xp_x [expr {$yf - 55}] [expr {$yf - 3}] v h
-    r locali [expr {$fbw - 179 - 150}] [expr {$yf + 123}] [expr {$fbe + 179 + 150}] [expr {$yf + 157}]
-    set fingers [list $faw [expr {$faw + $pitch}] [expr {$fae - $pitch}] $fae]
-    foreach x $fingers {
-        r locali [expr {$x - 17}] [expr {$yf - 157}] [expr {$x + 17}] [expr {$yf - 123}]
-    }
-    r locali [expr {[lindex $fingers 0] - 17}] [expr {$yf - 191}] [expr {[lindex $fingers end] + 17}] [expr {$yf - 157}]
-    schmitt_mcon $xn_x [expr {$yf + 140}]
-    schmitt_mcon $xp_x [expr {$yf - 174}]
 
     # NMOS row, a mirror image about the centre line. From the west end:
     # short pairs (dummy, REF, PADI), long singles (PADI, REF), feedback
@@ -221,12 +247,12 @@ proc draw_houpad_schmitt {} {
     set short_w [expr {$xc - 1476}]
     set long_w [expr {$xc - 900}]
     set fb_w [expr {$xc - 372}]
-    dev xns_w nfet_01v8_lvt $short_w $yn w 2 l 0.15 nf 5 guard 0
-    dev xnl_w nfet_01v8_lvt $long_w $yn w 2.75 l 0.5 nf 2 guard 0
-    dev xnf_w nfet_01v8_lvt $fb_w $yn w 2.1 l 0.15 nf 4 guard 0
-    dev xns_e nfet_01v8_lvt [expr {2 * $xc - $short_w}] $yn w 2 l 0.15 nf 5 guard 0
-    dev xnl_e nfet_01v8_lvt [expr {2 * $xc - $long_w}] $yn w 2.75 l 0.5 nf 2 guard 0
-    dev xnf_e nfet_01v8_lvt [expr {2 * $xc - $fb_w}] $yn w 2.1 l 0.15 nf 4 guard 0
+    dev xns_w nfet_01v8_lvt $short_w $yn w 2 l 0.15 nf 5 guard 0 viasrc 0 viadrn 0
+    dev xnl_w nfet_01v8_lvt $long_w $yn w 2.75 l 0.5 nf 2 guard 0 viasrc 0 viadrn 0
+    dev xnf_w nfet_01v8_lvt $fb_w $yn w 2.1 l 0.15 nf 4 guard 0 viasrc 0 viadrn 0
+    dev xns_e nfet_01v8_lvt [expr {2 * $xc - $short_w}] $yn w 2 l 0.15 nf 5 guard 0 viasrc 0 viadrn 0
+    dev xnl_e nfet_01v8_lvt [expr {2 * $xc - $long_w}] $yn w 2.75 l 0.5 nf 2 guard 0 viasrc 0 viadrn 0
+    dev xnf_e nfet_01v8_lvt [expr {2 * $xc - $fb_w}] $yn w 2.1 l 0.15 nf 4 guard 0 viasrc 0 viadrn 0
 
     # Short fingers have one gate contact each, top on odd fingers and
     # bottom on even ones. Every pair is joined in poly above the drain, and
@@ -264,7 +290,8 @@ proc draw_houpad_schmitt {} {
         }
     }
 
-    # strips: sources onto VSS, drains onto XN above and XP below
+    # strips, one contact each: sources onto VSS, drains onto XN above and
+    # XP below
     set nsource {}
     set nxn {}
     set nxp {}
@@ -280,12 +307,15 @@ proc draw_houpad_schmitt {} {
         }
     }
     foreach x $nsource {
+        schmitt_mcon $x $yn
         schmitt_via $x [expr {$yn - 26}] [expr {$yn + 26}] v h
     }
     foreach x $nxn {
+        schmitt_mcon $x [expr {$yn + 152}]
         schmitt_via $x [expr {$yn + 126}] [expr {$yn + 178}] v h
     }
     foreach x $nxp {
+        schmitt_mcon $x [expr {$yn - 152}]
         schmitt_via $x [expr {$yn - 178}] [expr {$yn - 126}] v h
     }
     r metal2 [expr {$xc - 1748}] [expr {$yn - 14}] [expr {$xc + 1748}] [expr {$yn + 14}]
@@ -321,8 +351,8 @@ proc draw_houpad_schmitt {} {
 
     # Dummy gates: the west one joins its outer strip, the east one the
     # outer strip that runs down into the tap.
-    r metal1 [expr {$xc - 1739}] [expr {$yn - 278}] [expr {$xc - 1693}] [expr {$yn - 200}]
-    r metal1 [expr {$xc + 1693}] [expr {$tapp - 29}] [expr {$xc + 1739}] [expr {$yn - 200}]
+    r metal1 [expr {$xc - 1739}] [expr {$yn - 278}] [expr {$xc - 1693}] $yn
+    r metal1 [expr {$xc + 1693}] [expr {$tapp - 29}] [expr {$xc + 1739}] $yn
 
     # XN and XP spines
     r metal1 [expr {$xn_x - 14}] [expr {$yn + 120}] [expr {$xn_x + 14}] [expr {$yp1 + 100}]
@@ -332,7 +362,7 @@ proc draw_houpad_schmitt {} {
     r metal1 [expr {$padi_x - 14}] [expr {$yn + 385}] [expr {$padi_x + 14}] [expr {$top - 60}]
     r metal1 [expr {$ref_x - 14}] [expr {$yn - 425}] [expr {$ref_x + 14}] [expr {$yp1 - 205}]
     r metal1 [expr {$vddg_x - 14}] [expr {$yf + 194}] [expr {$vddg_x + 14}] [expr {$yp1 + 300}]
-    foreach y [list [expr {$yf + 226}] $yp2 $yp1 [expr {$yp1 + 274}]] {
+    foreach y [list [expr {$yf + 226}] [expr {$yf2 + 226}] $yp2 $yp1 [expr {$yp1 + 274}]] {
         schmitt_via $vddg_x [expr {$y - 26}] [expr {$y + 26}] v h
     }
 
