@@ -70,4 +70,14 @@ xnfp1 XP XN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.15 ad=0.609 as=0.609 p
 xnfp2 XP XN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xnfp3 XP XN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xnfp4 XP XN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+
+* XP gate capacitor
+* A rising XN lifts XP by a few tens of mV through the feedback gates and the wiring between
+* the two nets, which turns xnfn harder on just as XN should escape. Four PMOS gates on XP,
+* near flat band while XP is high, hold it down. In a scratch run of the drawn core they took
+* the slowest ss_cold edge from 1.84 to 1.50 us, and they move no switching point.
+xcp1 VDD XP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcp2 VDD XP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcp3 VDD XP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcp4 VDD XP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends houpad_schmitt
