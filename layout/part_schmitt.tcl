@@ -377,6 +377,36 @@ proc draw_houpad_schmitt {} {
         schmitt_via [expr {$xc + $dx}] [expr {$tapn - 26}] [expr {$tapn + 26}] h h
     }
 
+    # XP gate capacitor
+    # It sits above the VDDG rail on the west side, where XN never runs. XP
+    # climbs past the west end of the top row, and VDD comes up further west.
+    set cap_x 1320
+    set cap_y [expr {$yp1 + 530}]
+    set cap_tap [expr {$cap_y + 340}]
+    set riser 316
+    set vdd_x 174
+    r nwell 285 [expr {$yp1 + 190}] 2320 [expr {$cap_tap + 80}]
+    dev xcap pfet_01v8_lvt $cap_x $cap_y w 2 l 2 nf 4 guard 0 topc 0
+    schmitt_tap n [expr {$cap_x - 960}] [expr {$cap_x + 960}] $cap_tap
+
+    # source and drain strips up into the tap
+    foreach dx {-916 -458 0 458 916} {
+        set x [expr {$cap_x + $dx}]
+        r metal1 [expr {$x - 23}] [expr {$cap_y + 200}] [expr {$x + 23}] $cap_tap
+    }
+
+    # gates along the bottom pads, out to the XP riser
+    r metal1 [expr {$riser - 14}] [expr {$cap_y - 251}] [expr {$cap_x + 883}] [expr {$cap_y - 205}]
+    r metal1 [expr {$riser - 14}] [expr {$yp1 - 100}] [expr {$riser + 14}] [expr {$cap_y - 205}]
+    r metal2 [expr {$riser - 32}] [expr {$yp1 - 94}] [expr {[lindex $xp1 0] - 32}] [expr {$yp1 - 66}]
+    schmitt_via $riser [expr {$yp1 - 94}] [expr {$yp1 - 42}] v h
+
+    # VDD from the rail below, west of the riser
+    r metal2 [expr {$vdd_x - 32}] [expr {$tapn - 60}] [expr {$xc - 2000}] [expr {$tapn + 60}]
+    r metal1 [expr {$vdd_x - 14}] [expr {$tapn - 32}] [expr {$vdd_x + 14}] [expr {$cap_tap + 29}]
+    r metal1 [expr {$vdd_x - 14}] [expr {$cap_tap - 29}] [expr {$cap_x - 948}] [expr {$cap_tap + 29}]
+    schmitt_via $vdd_x [expr {$tapn - 26}] [expr {$tapn + 26}] v h
+
     # supply rails to the east edge
     pin VSS metal2 0 [expr {$tapp - 60}] $right [expr {$tapp + 60}]
     pin VDD metal2 [expr {$xc - 2000}] [expr {$tapn - 60}] $right [expr {$tapn + 60}]
