@@ -83,8 +83,8 @@ proc draw_houpad_core {} {
         houpad_readyhdr,READY   {4607 0 4727 150}
         houpad_readyhdr,ENB     {7040 0 7160 150}
         houpad_readyhdr,VSS     {20 820 8380 960}
-        houpad_readyhdr,VDDG    {20 2260 8380 2460}
-        houpad_readyhdr,VDD     {20 2764 8380 2904}
+        houpad_readyhdr,VDDG    {20 2495 8380 2695}
+        houpad_readyhdr,VDD     {20 2999 8380 3139}
     }
 
     # Floorplan

@@ -23,6 +23,11 @@ proc readyhdr_drop {x y1 ytrack} {
     readyhdr_via1 $x $ytrack
 }
 
+# Strip moved sideways off a gate line
+proc readyhdr_jog {x xnew y} {
+    r metal1 [expr {min($x, $xnew) - 23}] [expr {$y - 11}] [expr {max($x, $xnew) + 23}] [expr {$y + 73}]
+}
+
 # Mcon onto a tap ring
 proc readyhdr_mcon {x y} {
     r viali [expr {$x - 17}] [expr {$y - 17}] [expr {$x + 17}] [expr {$y + 17}]
@@ -49,35 +54,46 @@ proc readyhdr_tap_ring {tap x1 y1 x2 y2} {
 
 proc draw_houpad_readyhdr {} {
     # Row centres and channel tracks
+    # Everything from the PMOS row up sits $lift higher to make room for the CHECK
+    # pull-downs' p-well, and the top p-well row another $gap higher, so that both deep
+    # n-wells keep 4.5 um from the VSS-tied n-well.
+    set lift 235
+    set gap 641
+    set top [expr {$lift + $gap}]
     set yN 570
-    set yP1 1480
-    set yP2 3210
-    set yD 4170
-    set yH 2600
+    set yC 1278
+    set yP1 [expr {1480 + $lift}]
+    set yP2 [expr {3210 + $lift}]
+    set yD [expr {4170 + $top}]
+    set yH [expr {2600 + $lift}]
     set xH 7100
     set c0 300
     set vss1 890
     set t1 1020
     set t2 1112
     set t3 1204
+    set t4 1296
     foreach level {1 2 3 4 5 6} y {1740 1832 1924 2016 2108 2200} {
-        set l($level) $y
+        set l($level) [expr {$y + $lift}]
     }
-    set vddg 2360
+    set vddg [expr {2360 + $lift}]
     foreach level {8 9 10} y {2520 2612 2704} {
-        set l($level) $y
+        set l($level) [expr {$y + $lift}]
     }
-    set vdd 2834
+    set vdd [expr {2834 + $lift}]
     foreach level {1 2 3 4 5} y {3530 3622 3714 3806 3898} {
-        set m($level) $y
+        set m($level) [expr {$y + $top}]
     }
-    set vss4 4540
+    set vss4 [expr {4540 + $top}]
+    set strap [expr {$yP2 + 327}]
     set pin 75
 
-    # Substrate NMOS row, gates on XN, DN and DP
+    # NBAD pull-downs in the substrate, CHECK pull-downs above them in the VDDG p-well
+    # Each pair sits on its input's gate line, which runs on up to the PMOS row.
     set nmos {w 0.42 l 0.5 nf 1 topc 0 botc 1}
-    foreach inst {xnc2 xnb2 xnc1 xnb1 xnc3 xnb3} i {0 1 2 3 4 5} {
-        dev $inst nfet_01v8_lvt [expr {1000 + 386 * $i}] $yN {*}$nmos
+    foreach low {xnb2 xnb1 xnb3} high {xnc2 xnc1 xnc3} x {1193 1965 2737} {
+        dev $low nfet_01v8_lvt $x $yN {*}$nmos
+        dev $high nfet_01v8_lvt $x $yC {*}$nmos
     }
 
     # PMOS row on XN, DN, DP and the latch gates
@@ -87,15 +103,19 @@ proc draw_houpad_readyhdr {} {
     }
 
     # Assist switch at the end of the PMOS row, its drain next to the XN gates
+    # It sits 0.5 um above the PMOS row so that its P+ diffusion clears the lower deep
+    # n-well edge. Its right ring side has no contacts, because it overlaps the ring of
+    # xpb1, whose contacts then fall at another pitch.
     set xA 728
-    set yA 1514
-    dev xpa2 pfet_01v8_lvt $xA $yA w 1 l 0.5 nf 2 topc 1 botc 0
+    set yA [expr {1614 + $lift}]
+    dev xpa2 pfet_01v8_lvt $xA $yA w 1 l 0.5 nf 2 topc 1 botc 0 grc 0
 
     # Wide PMOS row
     dev xpa1 pfet_01v8_lvt 1178 $yP2 w 1 l 0.35 nf 1 topc 1 botc 0
     dev xpv1 pfet_01v8_lvt 2093 $yP2 w 1 l 0.5 nf 1 topc 1 botc 0
     dev xpv2 pfet_01v8_lvt 2479 $yP2 w 1 l 0.5 nf 1 topc 1 botc 0
-    dev xpg pfet_01v8_lvt 2944 $yP2 w 1 l 0.5 nf 2 topc 1 botc 0
+    set xG 4940
+    dev xpg pfet_01v8_lvt $xG $yP2 w 1 l 0.5 nf 2 topc 1 botc 0
     dev xpo1 pfet_01v8_lvt 3488 $yP2 w 1 l 0.5 nf 2 topc 1 botc 0
     dev xpo2 pfet_01v8_lvt 4032 $yP2 w 1 l 0.5 nf 2 topc 1 botc 0
 
@@ -108,45 +128,67 @@ proc draw_houpad_readyhdr {} {
     # Header, four fingers of 5/2 in the ENB well
     dev xm1 pfet_01v8_lvt $xH $yH w 5 l 2 nf 4
 
-    # Wells
-    # The PMOS rows share one n-well with the ring over the deep n-well edge, so the
-    # 4.5 um deep n-well spacing applies to the ENB well only.
-    r nwell 580 1254 5200 3900
-    r nwell 403 1230 580 1822
-    r nwell 580 1230 1053 1254
-    r nwell 580 3900 900 4760
-    r nwell 4880 3900 5200 4760
-    r nwell 580 4440 5200 4760
-    r dnwell 680 3680 5100 4660
+    # Lower deep n-well, its ring joined to the PMOS row's n-well
+    set hole [list 957 [expr {$yC - 211}] 2973 [expr {$yC + 211}]]
+    lassign $hole hx1 hy1 hx2 hy2
+    r dnwell [expr {$hx1 - 206}] [expr {$hy1 - 206}] [expr {$hx2 + 206}] [expr {$hy2 + 206}]
+    r nwell [expr {$hx1 - 286}] [expr {$hy1 - 286}] [expr {$hx2 + 286}] $hy1
+    r nwell [expr {$hx1 - 286}] $hy1 $hx1 $hy2
+    r nwell $hx2 $hy1 [expr {$hx2 + 286}] $hy2
+    r nwell 580 $hy2 5200 [expr {$yP1 + 226}]
+    r nwell 403 [expr {$yA - 284}] 1053 [expr {$yA + 284}]
+    r nwell 403 $hy2 580 [expr {$yA - 284}]
+
+    # Upper deep n-well under the VDDG p-well row
+    set top1 [expr {$yD - 211}]
+    set top2 [expr {$yD + 270}]
+    r dnwell 680 [expr {$top1 - 206}] 5100 [expr {$top2 + 220}]
+    r nwell 580 [expr {$top1 - 286}] 5200 $top1
+    r nwell 580 $top1 900 [expr {$top2 + 320}]
+    r nwell 4880 $top1 5200 [expr {$top2 + 320}]
+    r nwell 580 $top2 5200 [expr {$top2 + 320}]
+
+    # VSS n-well of the VALID and READY pull-ups, with its VSS guard ring
+    set well [list 1847 [expr {$yP2 - 284}] 4357 [expr {$yP2 + 284}]]
+    r nwell {*}$well
+    lassign $well wx1 wy1 wx2 wy2
+    readyhdr_tap_ring psub [expr {$wx1 - 67}] [expr {$strap - 671}] [expr {$wx2 + 60}] [expr {$strap + 17}]
 
     # Rails
     pin VSS metal2 20 820 8380 960
-    pin VDDG metal2 20 2260 8380 2460
-    pin VDD metal2 20 2764 8380 2904
-    pin VSS metal2 20 4470 8380 4610
+    pin VDDG metal2 20 [expr {2260 + $lift}] 8380 [expr {2460 + $lift}]
+    pin VDD metal2 20 [expr {2764 + $lift}] 8380 [expr {2904 + $lift}]
+    pin VSS metal2 20 [expr {$vss4 - 70}] 8380 [expr {$vss4 + 70}]
     readyhdr_vline 450 $vss1 $vss4
     readyhdr_via1 450 $vss1
     readyhdr_via1 450 $vss4
 
     # Ring ties
-    readyhdr_mcon 807 $yN
-    readyhdr_drop 807 [expr {$yN - 29}] $vss1
+    readyhdr_mcon 1000 $yN
+    readyhdr_drop 1000 [expr {$yN - 29}] $vss1
+    readyhdr_mcon 2930 $yC
+    r metal1 2907 [expr {$yC - 23}] 3339 [expr {$yC + 23}]
+    readyhdr_drop 3316 [expr {$yC - 23}] $vddg
     readyhdr_mcon 4860 $yP1
     readyhdr_drop 4860 [expr {$yP1 - 29}] $vdd
     readyhdr_mcon 1000 $yP2
     readyhdr_drop 1000 [expr {$yP2 + 29}] $vdd
+
+    # VDD tap in the upper deep n-well's ring, fed from the xpa1 ring tie
+    set tapY [expr {$yD - 350}]
+    r nsubdiff 958 [expr {$tapY - 60}] 1042 [expr {$tapY + 60}]
+    r locali 966 [expr {$tapY - 40}] 1034 [expr {$tapY + 40}]
+    r nsubdiffcont 983 [expr {$tapY - 17}] 1017 [expr {$tapY + 17}]
+    readyhdr_mcon 1000 $tapY
+    readyhdr_vline 1000 $yP2 $tapY
     readyhdr_mcon 4774 $yD
     readyhdr_drop 4774 [expr {$yD + 29}] $m(1)
 
-    # XN, DN and DP along the bottom
-    set padN [expr {$yN - 89}]
+    # XN, DN and DP, each one line over its two NMOS gates up to the PMOS row
     set padP1 [expr {$yP1 - 93}]
     set gateP1 [expr {$yP1 - 70}]
     foreach bus {XN DN DP} x0 {1000 1772 2544} xpin {1290 2060 2830} {
-        r metal1 [expr {$x0 - 23}] [expr {$c0 - 23}] [expr {$x0 + 386 + 23}] [expr {$c0 + 23}]
-        foreach dx {0 386} {
-            readyhdr_vline [expr {$x0 + $dx}] $c0 $padN
-        }
+        r metal1 [expr {$x0 + 193 - 23}] [expr {$c0 - 23}] [expr {$xpin + 26}] [expr {$c0 + 23}]
         readyhdr_vline [expr {$x0 + 193}] $c0 $padP1
         foreach dx {193 579} {
             readyhdr_via1 [expr {$x0 + $dx}] $gateP1
@@ -172,10 +214,11 @@ proc draw_houpad_readyhdr {} {
     readyhdr_via1 1628 $m(1)
 
     # Assist node up the left side to xpa1, over the rails on metal1
-    readyhdr_vline 536 [expr {$barY - 23}] 2968
-    readyhdr_via1 536 2968
-    readyhdr_track 2968 536 1242
-    readyhdr_drop 1242 [expr {$yP2 - 136}] 2968
+    set assist [expr {2968 + $lift}]
+    readyhdr_vline 536 [expr {$barY - 23}] $assist
+    readyhdr_via1 536 $assist
+    readyhdr_track $assist 536 1242
+    readyhdr_drop 1242 [expr {$yP2 - 136}] $assist
 
     # Single gate pins
     foreach net {PADI CLAMP READY ENB} x {300 3895 4667 7100} {
@@ -188,29 +231,42 @@ proc draw_houpad_readyhdr {} {
     readyhdr_vline 7100 $pin [expr {$yH - 587}]
 
     # Substrate NMOS drains and sources
-    set topN [expr {$yN + 73}]
-    foreach x {1307 1851 2465 3009} {
-        readyhdr_drop $x $topN $vss1
+    # Every drop is moved off the strip, away from the gate line, to keep XN, DN and DP light.
+    set topN [expr {$yN + 27}]
+    foreach x {1114 1272 1886 2044 2658 2816} xnew {1000 1332 1826 2104 2598 2876} {
+        readyhdr_jog $x $xnew $yN
     }
-    readyhdr_drop 921 $topN $t1
-    readyhdr_drop 2623 $topN $t1
-    readyhdr_track $t1 921 2623
-    foreach x {1465 2079 2851} {
-        readyhdr_drop $x $topN $t2
+    readyhdr_drop 2598 $topN $vss1
+    foreach x {1332 1826 2876} {
+        readyhdr_drop $x $topN $t1
     }
-    readyhdr_track $t2 1465 2851
-    readyhdr_drop 1079 $topN $t3
-    readyhdr_drop 1693 $topN $t3
-    readyhdr_via1 1386 $t3
-    readyhdr_track $t3 1079 1693
-    readyhdr_drop 2237 $topN $t3
-    readyhdr_drop 3509 $padP1 $t3
-    readyhdr_track $t3 2237 3509
+    readyhdr_track $t1 1332 2876
+    readyhdr_drop 2104 $topN $t2
+    readyhdr_drop 3509 $padP1 $t2
+    readyhdr_track $t2 2104 3509
+
+    # P-well NMOS drains and sources
+    set topC [expr {$yC + 27}]
+    foreach x {1114 1272 1886 2044 2658 2816} xnew {1054 1386 1826 2104 2598 2850} {
+        readyhdr_jog $x $xnew $yC
+    }
+    # Their tracks run below the row, away from the gate tracks of the PMOS row.
+    foreach x {1386 1826 2104} {
+        readyhdr_drop $x $topC $t3
+    }
+    readyhdr_track $t3 1386 1826
+    readyhdr_track $t3 2104 2598
+    readyhdr_vline 2598 $vss1 $topC
+    readyhdr_via1 2598 $t3
+    foreach x {1054 2850} {
+        readyhdr_drop $x $topC $t4
+    }
+    readyhdr_track $t4 1054 2850
 
     # CHECK through the PMOS row
     set stripP1 [expr {$yP1 - 6}]
     set topP1 [expr {$yP1 + 78}]
-    readyhdr_vline 1386 $t3 $l(8)
+    readyhdr_vline 1386 $topC $l(8)
     readyhdr_via1 1386 $l(8)
     r metal1 1363 $stripP1 1523 $topP1
 
@@ -242,7 +298,7 @@ proc draw_houpad_readyhdr {} {
     set topP2 [expr {$yP2 + 64}]
     set padP2 [expr {$yP2 + 105}]
     set padP2top [expr {$yP2 + 151}]
-    foreach x {2819 3363 3907} {
+    foreach x [list 3363 3907 [expr {$xG - 125}]] {
         r metal1 $x $padP2 [expr {$x + 250}] $padP2top
     }
     foreach x {1114 2014 3330} {
@@ -250,11 +306,11 @@ proc draw_houpad_readyhdr {} {
     }
     readyhdr_vline 3646 $botP2 $vddg
     r metal1 3565 [expr {$vddg - 32}] 3669 [expr {$vddg + 32}]
-    readyhdr_drop 2865 $padP2 $vddg
+    readyhdr_drop [expr {$xG + 79}] $padP2 $vddg
     readyhdr_drop 1900 $m(3) $l(3)
     readyhdr_drop 2558 $botP2 $l(5)
-    readyhdr_drop 2786 $botP2 $l(6)
-    readyhdr_drop 3102 $botP2 $l(6)
+    readyhdr_drop [expr {$xG - 158}] $botP2 $l(10)
+    readyhdr_drop [expr {$xG + 158}] $botP2 $l(10)
     readyhdr_drop 4304 $m(2) $l(6)
     readyhdr_drop 2093 $padP2 $l(8)
     readyhdr_drop 3874 $botP2 $l(8)
@@ -263,7 +319,7 @@ proc draw_houpad_readyhdr {} {
     readyhdr_drop 3953 $padP2 $l(9)
     readyhdr_drop 3488 $botP2 $l(10)
     readyhdr_drop 4032 $botP2 $l(10)
-    readyhdr_drop 2944 $botP2 $vdd
+    readyhdr_drop $xG $botP2 $vdd
 
     # Middle channel tracks
     readyhdr_track $l(1) 1272 2816
@@ -271,21 +327,20 @@ proc draw_houpad_readyhdr {} {
     readyhdr_track $l(3) 1900 3509
     readyhdr_track $l(4) $xA 3816
     readyhdr_track $l(5) 2558 4281
-    readyhdr_track $l(6) 2786 3102
     readyhdr_track $l(6) 3895 4304
     readyhdr_track $l(8) 1386 3202
     readyhdr_track $l(8) 3874 4667
     readyhdr_track $l(9) 2479 3430
     readyhdr_track $l(9) 3953 4746
     readyhdr_track $l(10) 3488 4032
+    readyhdr_track $l(10) [expr {$xG - 158}] [expr {$xG + 158}]
 
     # Strip joins and side exits in the wide PMOS row
     r metal1 2149 $botP2 2423 $topP2
     readyhdr_vline 2672 $botP2 $m(5)
     r metal1 2649 [expr {$m(5) - 32}] 2760 [expr {$m(5) + 32}]
     r metal1 2649 $botP2 2581 $topP2
-    readyhdr_drop 3216 $botP2 $m(4)
-    r metal1 3079 $botP2 3239 $topP2
+    readyhdr_drop [expr {$xG + 181}] $yP2 $m(4)
     readyhdr_vline 3760 $botP2 $m(5)
     r metal1 3679 [expr {$m(5) - 32}] 3783 [expr {$m(5) + 32}]
     r metal1 3737 $botP2 3897 $topP2
@@ -294,7 +349,7 @@ proc draw_houpad_readyhdr {} {
     readyhdr_drop 1178 $padP2top $m(1)
     readyhdr_drop 2093 $padP2top $m(4)
     readyhdr_drop 2479 $padP2top $m(1)
-    readyhdr_drop 2944 $padP2top $m(1)
+    readyhdr_drop $xG $padP2top $m(1)
     readyhdr_drop 3488 $padP2top $m(4)
     readyhdr_drop 4032 $padP2top $m(3)
     readyhdr_vline 1900 $botP2 $m(3)
@@ -333,14 +388,28 @@ proc draw_houpad_readyhdr {} {
     readyhdr_track $m(1) 300 1178
     readyhdr_track $m(1) 1386 1628
     readyhdr_track $m(1) 1772 2479
-    readyhdr_track $m(1) 2944 4774
+    readyhdr_track $m(1) 4431 $xG
     readyhdr_track $m(2) 1193 4304
     readyhdr_track $m(3) 1579 1900
     readyhdr_track $m(3) 2930 4032
     readyhdr_track $m(4) 1965 2093
-    readyhdr_track $m(4) 3216 4088
+    readyhdr_track $m(4) 3488 [expr {$xG + 181}]
     readyhdr_track $m(5) 2158 2737
     readyhdr_track $m(5) 3123 3760
+
+    # VSS n-well ties, on the n-tap rings and on the guard ring
+    foreach x {2286 3216} {
+        readyhdr_mcon $x [expr {$yP2 + 125}]
+        readyhdr_vline $x [expr {$yP2 + 125}] $strap
+        readyhdr_mcon $x $strap
+        readyhdr_via1 $x $strap
+    }
+    readyhdr_track $strap 450 3216
+    readyhdr_via1 450 $strap
+
+    # VDD ring tie of xpg
+    readyhdr_mcon [expr {$xG + 272}] [expr {$yP2 - 100}]
+    readyhdr_drop [expr {$xG + 272}] [expr {$yP2 - 100}] $vdd
 
     # P-well row sources
     foreach x {1114 1500 1886 2430 2658 3202 3430 3974 4660} {
@@ -363,9 +432,9 @@ proc draw_houpad_readyhdr {} {
     }
 
     # VSS guard ring around the ENB well
-    readyhdr_tap_ring psub 5920 1780 8280 3420
+    readyhdr_tap_ring psub 5920 [expr {1780 + $lift}] 8280 [expr {3420 + $lift}]
     foreach x {6400 7800} {
-        readyhdr_mcon $x 1797
-        readyhdr_drop $x 1797 $vss1
+        readyhdr_mcon $x [expr {1797 + $lift}]
+        readyhdr_drop $x [expr {1797 + $lift}] $vss1
     }
 }
