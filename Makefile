@@ -1,6 +1,7 @@
 # HOUPAD build and sign-off
 
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NAMES := $(basename $(notdir $(CONFIGS)))
 
