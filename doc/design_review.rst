@@ -71,8 +71,10 @@ The last column says which test or run covers the finding. "Now" means it runs i
      - major
      - Only ``houpad_esd`` and ``houpad_core`` are configured cells, and decks probe only pins
        and core-level nets.
-     - Now: the configuration. Later: a CI check that each run's netlist holds the extracted
-       core.
+     - Now: ``tests/test_configuration.py`` checks that both configurations give houpad_core
+       its layout, that houpad is no configured cell and that every testbench probes only
+       core-level nets. The sign-off report names houpad_esd as the one cell simulated from
+       its netlist.
    * - R8
      - A comparator PMOS near 0.35 um\ :sup:`2` has about 18 mV of offset sigma, and one sample
        in ten loses the lower switching point at ss_cold.
