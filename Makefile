@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NAMES := $(basename $(notdir $(CONFIGS)))
 
-.PHONY: all layout picture signoff results test pytest clean
+.PHONY: all layout model picture signoff results test pytest clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/houpad_core.gds
@@ -20,10 +20,16 @@ layout:
 	  || { tail -20 magic.log; exit 1; }
 	@test -s $(LAYOUT) || { tail -20 build/layout/magic.log; echo "no $(LAYOUT)"; exit 1; }
 
+model: build/model/houpad_schmitt.osdi
+
+build/model/houpad_schmitt.osdi: model/houpad_schmitt.va
+	mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+
 picture: layout
 	$(PYTHON_KLAYOUT) layout/picture.py $(LAYOUT) doc/houpad_core_layout.png
 
-signoff: layout
+signoff: layout model
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 results:
