@@ -83,16 +83,17 @@ Hysteresis widths span the nine supply and temperature points of each corner. On
 
 ## Building and testing
 
-The project needs ngspice, Magic, Netgen, KLayout (with its Python module for the picture), Python 3 with pytest, the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. Only a run whose last line reads SIGNOFF PASS is signed off.
+The project needs ngspice, Magic, Netgen, KLayout (with its Python module for the picture), Python 3 with pytest, numpy and matplotlib (requirements.txt), the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. Only a run whose last line reads SIGNOFF PASS is signed off.
 
 ```
 make          # runs every sign-off configuration and prints the results table
 make test     # what CI runs: pytest, then signoff run on each configuration, then signoff/pending
 make layout   # draws the core in batch Magic into build/layout/houpad_core.gds
 make picture  # redraws doc/houpad_core_layout.png from that GDS through KLayout
+make plots    # redraws the datasheet plots doc/plot_*.png from signoff sim runs (needs build/venv)
 ```
 
-`make char-schmitt` and `make char-header` repeat the two characterisation runs behind the Schmitt trigger and header sizes, and `make char-crossings` runs the testbenches at the crossings of process, supply, temperature and passives outside the three sign-off corners (char/crossings.toml), with the skewed process files. They are not part of CI, and their results are recorded in doc/notes/.
+`make char-schmitt` and `make char-header` repeat the two characterisation runs behind the Schmitt trigger and header sizes, and `make char-crossings` runs the testbenches at the crossings of process, supply, temperature and passives outside the three sign-off corners (char/crossings.toml), with the skewed process files. `make char-integration` gives the figures that an integrator needs (pin currents, the kick on REF, supply current at ff_hot, the ESD currents) from char/integration.toml. They are not part of CI, and their results are recorded in doc/notes/.
 
 Figures that do not meet the specification yet, and parts that are not built yet, are listed in signoff/pending with their reason and best figure. CI prints that list after every run.
 
