@@ -288,14 +288,16 @@ def run_ngspice(deck, folder, name):
 
 
 def read_wrdata(path, columns):
-    """Read an ngspice wrdata file of (x, y) pairs into a matrix of x then each y."""
+    """Read an ngspice wrdata file written with one scale: the sweep, then each vector."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise FitError(f"cannot read {path}: {error}")
-    if data.shape[1] != 2 * columns or data.shape[0] < 2:
-        raise FitError(f"{path}: {data.shape[1]} columns, expected {2 * columns}")
-    return np.column_stack([data[:, 0]] + [data[:, 2 * k + 1] for k in range(columns)])
+    if data.shape[1] != columns + 1 or data.shape[0] < 2:
+        raise FitError(f"{path}: {data.shape[1]} columns, expected {columns + 1}")
+    if not np.all(np.isfinite(data)):
+        raise FitError(f"{path} holds a value that is not a number")
+    return data
 
 
 def measure(text, name):
@@ -337,9 +339,7 @@ def sweep_devices(sizes, header, vdd, folder):
     lines += [".control", "set wr_singlescale", f"dc vg 0 {vdd:.6g} {step:.6g}",
               f"wrdata curves.txt {' '.join(probes)}", ".endc", ".end"]
     run_ngspice("\n".join(lines) + "\n", folder, "curves")
-    data = np.loadtxt(folder / "curves.txt", ndmin=2)
-    if data.shape[1] != len(probes) + 1:
-        raise FitError("device curves have the wrong number of columns")
+    data = read_wrdata(folder / "curves.txt", len(probes))
     sweep = data[:, 0]
     curves = []
     for index, (size, polarity) in enumerate(sizes):
