@@ -14,8 +14,8 @@
 // Names follow the netlist: pi, ni, nl drive XN from PADI (PMOS, short NMOS, long NMOS), pr, nr, nq
 // drive XP from REF, pfn and nfn feed XP back into XN, pfp and nfp feed XN back into XP.
 // pa1 and pa2 are the preset switch of the release logic, PADI-gated from VDDG to an inner node
-// and from there to XN, with its gate at VDDG while enabled. Its leakage lifts the lower
-// switching point by about 8 mV at ff_hot, so it is kept as a load on XN.
+// and from there to XN, with its gate at VDDG while enabled. It leaks about 14 nA into XN at
+// ff_hot, under 1 mV on the lower switching point, and is kept so that every device on XN is here.
 //
 // Switching points in weak inversion, one input inverter and its feedback device (section 3):
 //   utp = n Ut ln((sqrt(I_pfn^2 + 4 a b) + I_pfn) / (2 a)),  XN high, pfn on, equation 21

@@ -1,8 +1,10 @@
 # HOUPAD
 
-HOUPAD is a hard input-pad macro for SKY130 implantable chips. It brings a 0.4 V wake or data line from a bond pad into the always-on domain. The pad passes through a dual-diode ESD network with a poly series resistor, then into a fully differential Schmitt trigger built only from CMOS inverters, whose hysteresis is centred on the REF pin. Both output polarities leave the macro through NOR gates that hold them low while the stage is powered down by its PMOS header. It runs from 0.38 to 0.45 V over 0 to 70 C.
+HOUPAD is a hard input-pad macro for SKY130 implantable chips. It brings a 0.4 V wake or data line from a bond pad into the always-on domain. The pad passes through a dual-diode ESD network with a poly series resistor, then into a fully differential Schmitt trigger built only from CMOS inverters, whose hysteresis is centred on the REF pin. Both output polarities leave the macro through NOR gates that hold them low while the stage is powered down by its PMOS header. It runs from 0.38 to 0.45 V over 0 to 70 C. The datasheet, doc/datasheet.md, gives the figures and what an integrator must provide.
 
 The Schmitt trigger follows the pseudo-differential inverter circuit of Bastan, Fazel, Nejati and Amiri ("0.4-V Ultra-low-voltage Pseudo-differential CMOS Schmitt Trigger Based on Digital Inverter", sections 2 and 3). An input inverter drives XN from the pad and a reference inverter drives XP from REF, and a cross-coupled inverter pair across XN and XP adds the positive feedback. Both outputs are taken from XN, because XP moves slowly at the slow corner. The reference inverter and the feedback into XP are copies of the input inverter and the feedback into XN, so the two sides drift together and the centre of the window stays within about 22 mV of REF (from -21.6 to +18.7 mV) at every corner, supply and temperature point of the hysteresis testbench in the whole sign-off run on the extracted core. At ss_cold XP latches several microseconds after the outputs have switched, which raises the lower switching point for that time (see the note on XP settling).
+
+HOUPAD has no synthesisable logic, because the enable decoding, the release logic and the isolation are transistors inside the core and are judged by its testbenches.
 
 ## Block diagram
 
@@ -54,6 +56,12 @@ The centre offset is the difference of the XN and XP sides, so the input and ref
 
 Extracted wiring adds 26.0 fF on XN, 22.3 fF on XP, 15.0 fF on DN and 13.9 fF on DP (signoff's extraction of the core, summed per net). This made the drawn core slower than the schematic, and the XP gate capacitor and forward body bias on the driver and release pull-ups were added with the layout to win the delay and the enable time back (see the notes on the drawn core's delay and enable time).
 
+## Model
+
+model/houpad_schmitt.va is a continuous Verilog-A model of the Schmitt trigger for records too long for transistors. Every device of the four inverters, and the preset switch of the release logic that also hangs on XN, is the EKV interpolation with a drain-induced barrier lowering term. Its weak-inversion limit is the subthreshold law of the reference paper (section 3, equations 16 and 17), and the switching points that follow from it are written out at the top of the file. It has node capacitances and no event functions, and `make model` compiles it with OpenVAF into build/model/.
+
+The model bench is one command, model/fit.py, that signoff runs at each corner. It sweeps every device size of the Schmitt netlist in DC through the kit's models at the corner, fits each one's specific current, threshold, slope factor and barrier lowering, and runs the model's hysteresis loop fed from VDD through the schematic's header. It then runs the extracted core with the same pad ramp and REF and prints both switching-point errors. The switching points are never an input to the fit. The note on the model fit tells how the first misses at ss_cold and ff_hot were traced, and the note on the model record gives the centre against REF and the false-toggle count with noise.
+
 ## Results
 
 The figures below come from the whole sign-off run (`signoff run signoff/houpad.toml`, as CI runs it). The core is simulated from its extracted layout (Magic, capacitance only) and the ESD from its schematic. signoff words every row as "met on the schematic" because the ESD has no layout. The schematic column is the same circuit from its netlists alone, with no wire load, run with `signoff run signoff/houpad.toml --only spec` on a copy of the configuration without the core's layout key. Margin is limit over worst figure for a maximum and worst figure over limit for a minimum. The mismatch rows give the worst of their samples (default seed), and ref_hold counts the samples at 0.38 V and 70 C that keep both latch states. The rows after powerdown_outputs_low are the project's own. The two ending in low_hot run at ff, 0.38 V, 70 C, and the two ending in mismatch run 20 samples at ss_cold.
@@ -77,19 +85,22 @@ The figures below come from the whole sign-off run (`signoff run signoff/houpad.
 | inband_low_hot | max 0 | 0 | ff 0.38 V 70 C | met | 0 | met |
 | enable_mismatch | max 5 us | 3.42 | ss_cold sample 9 | 1.46x | 1.75 | 2.85x |
 | delay_mismatch | max 2 us | 1.58 | ss_cold sample 5 | 1.27x | 1.10 | 1.81x |
+| model_utp | max 10 mV | 1.49 | ff_hot | 6.7x | | |
+| model_ltp | max 10 mV | 6.09 | ff_hot | 1.64x | | |
 | centre_tracking | max 20 mV (stretch) | 25.0 | tt | missed | 24.6 | missed |
 
-Hysteresis widths span the nine supply and temperature points of each corner. On the extracted core they run from 97.5 to 239.4 mV at tt, 120.8 to 236.7 mV at ss_cold and 56.4 to 221.0 mV at ff_hot. centre_tracking is a stretch row and gates nothing. The model rows (model_utp, model_ltp) have no testbench yet and stand in signoff/pending with the parts that are not built. The crossings outside the three sign-off corners are recorded in the note on the crossings, on the extracted core. Every crossing of slow and fast process passes, but at the PDK's skewed process files (sf and fs) the Schmitt trigger loses its hysteresis, which is listed in signoff/pending.
+Hysteresis widths span the nine supply and temperature points of each corner. On the extracted core they run from 97.5 to 239.4 mV at tt, 120.8 to 236.7 mV at ss_cold and 56.4 to 221.0 mV at ff_hot. centre_tracking is a stretch row and gates nothing. The model rows compare the model with the extracted core and have no schematic column. Their errors are 0.64 and 0.45 mV at tt, 1.34 and 0.42 mV at ss_cold, and 1.49 and 6.09 mV at ff_hot (upper and lower). The whole run ends in SIGNOFF PASS, and both planted faults are caught: the driver fed from XP in the layout (function_typ, 16 errors) and a feedback finger left out of the schematic (model_ltp, 10.2 to 14.4 mV). The crossings outside the three sign-off corners are recorded in the note on the crossings, on the extracted core. Every crossing of slow and fast process passes, but at the PDK's skewed process files (sf and fs) the Schmitt trigger loses its hysteresis, which is listed in signoff/pending.
 
 ## Building and testing
 
-The project needs ngspice, Magic, Netgen, KLayout (with its Python module for the picture), Python 3 with pytest, numpy and matplotlib (requirements.txt), the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. Only a run whose last line reads SIGNOFF PASS is signed off.
+The project needs ngspice, Magic, Netgen, KLayout (with its Python module for the picture), OpenVAF, Python 3 with pytest, numpy, scipy and matplotlib (requirements.txt), the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. Only a run whose last line reads SIGNOFF PASS is signed off.
 
 ```
 make          # runs every sign-off configuration and prints the results table
 make test     # what CI runs: pytest, then signoff run on each configuration, then signoff/pending
 make layout   # draws the core in batch Magic into build/layout/houpad_core.gds
 make picture  # redraws doc/houpad_core_layout.png from that GDS through KLayout
+make model    # compiles the Verilog-A model into build/model/houpad_schmitt.osdi
 make plots    # redraws the datasheet plots doc/plot_*.png from signoff sim runs (needs build/venv)
 ```
 
@@ -104,6 +115,7 @@ Figures that do not meet the specification yet, and parts that are not built yet
 | netlist/ | hand-written SPICE subcircuits, one block a file |
 | bench/ | ngspice testbenches, one per group of rows |
 | layout/ | the core's Magic Tcl script and the picture's generator |
+| model/ | the Verilog-A model and its fit and comparison bench |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | char/ | characterisation decks and their make targets |
 | tests/ | pytest cases, with their inputs in tests/cases/ and planted faults in tests/faults/ |
