@@ -64,7 +64,8 @@ The last column says which test or run covers the finding. "Now" means it runs i
        inversion, and misses the upper switching point by 29 to 97 mV.
      - major
      - EKV interpolation fitted per device and corner over 0 to VDD.
-     - Later: ``model_utp``, ``model_ltp`` and a pytest of the fit residual.
+     - Now: ``model_utp`` and ``model_ltp`` at every corner (worst 6.1 mV at ff_hot), and
+       ``tests/test_model_fit.py`` checks the fit residual at VDD/2 and VDD on a known curve.
    * - R7
      - With ``houpad`` as a configured cell, the decks would keep simulating the schematic core
        after the core is drawn.
