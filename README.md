@@ -93,7 +93,7 @@ make picture  # redraws doc/houpad_core_layout.png from that GDS through KLayout
 make plots    # redraws the datasheet plots doc/plot_*.png from signoff sim runs (needs build/venv)
 ```
 
-`make char-schmitt` and `make char-header` repeat the two characterisation runs behind the Schmitt trigger and header sizes, and `make char-crossings` runs the testbenches at the crossings of process, supply, temperature and passives outside the three sign-off corners (char/crossings.toml), with the skewed process files. `make char-integration` gives the figures that an integrator needs (pin currents, the kick on REF, supply current at ff_hot, the ESD currents) from char/integration.toml. They are not part of CI, and their results are recorded in doc/notes/.
+`make char-schmitt` and `make char-header` repeat the two characterisation runs behind the Schmitt trigger and header sizes, and `make char-crossings` runs the testbenches at the crossings of process, supply, temperature and passives outside the three sign-off corners (char/crossings.toml), with the skewed process files. `make char-integration` gives the figures that an integrator needs (pin currents, the kick on REF, supply current at ff_hot, the ESD currents) from char/integration.toml, and `make char-record` runs the long record with the Verilog-A model (centre against REF, pad noise and false toggles). They are not part of CI, and their results are recorded in doc/notes/.
 
 Figures that do not meet the specification yet, and parts that are not built yet, are listed in signoff/pending with their reason and best figure. CI prints that list after every run.
 
