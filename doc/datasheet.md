@@ -101,4 +101,4 @@ The core is drawn by layout/houpad_core.tcl in Magic from the kit's device gener
 
 ## Model
 
-model/houpad_schmitt.va is a continuous Verilog-A model of the Schmitt trigger, compiled with OpenVAF by `make model`. Every device is the EKV interpolation, whose weak-inversion limit is the subthreshold law of Bastan, Fazel, Nejati and Amiri ("0.4-V Ultra-low-voltage Pseudo-differential CMOS Schmitt Trigger Based on Digital Inverter", section 3). At each corner model/fit.py sweeps every device size of the schematic through the kit's models, fits its specific current, threshold, slope factor and barrier lowering, runs the model's loop fed through the schematic's header, and compares it with the extracted core. The records too long for the sign-off run, the centre against REF and the false-toggle count with noise, are in the note on the model record.
+model/houpad_schmitt.va is a continuous Verilog-A model of the Schmitt trigger, compiled with OpenVAF by `make model`. Every device is the EKV interpolation, whose weak-inversion limit is the subthreshold law of Bastan, Fazel, Nejati and Amiri ("0.4-V Ultra-low-voltage Pseudo-differential CMOS Schmitt Trigger Based on Digital Inverter", section 3). At each corner model/fit.py sweeps every device size of the schematic through the kit's models, fits its specific current, threshold, slope factor and barrier lowering, runs the model's loop fed through the schematic's header, and compares it with the extracted core. `make char-record` uses the model for the records too long for the sign-off run, and the note on the model record gives them in full. With REF moved from 0.15 to 0.25 V the centre of the window follows only about half to two thirds of each step, so at REF = 0.15 V it sits 28 mV above REF at tt, and the model agrees with the extracted core there within 1.1 mV on either switching point. On a triangle through the window, 10,000 crossings at each corner with noise at the pad of 78 to 861 uV rms, the model shows no false toggle. The noise figure is an estimate from a .noise run of the extracted core over 1 Hz to 1 MHz, because ngspice devices make no noise in a transient, and the window is over a hundred times wider than it.
