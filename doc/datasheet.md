@@ -70,6 +70,8 @@ The model errors at each corner are 0.64 and 0.45 mV at tt, 1.34 and 0.42 mV at 
 
 ![Hysteresis width over supply and temperature](plot_width.png)
 
+At ss_cold the switching points depend on how fast the pad moves. On a ramp 100 times slower than the testbench's 0.4 mV/us they move inward by 17 mV (upper) and 16 mV (lower), because XP follows slowly (scratch run of the extracted core, recorded in the note on the model fit). At ff_hot they move by under 0.5 mV (extracted core), and at tt by about 1 mV (the schematic Schmitt trigger alone).
+
 ![Delay and enable at ss_cold](plot_delay_enable.png)
 
 At the PDK's skewed process files (sf and fs), which are outside the signed-off corners, the window does not stay centred on VDD/2 and the latch loses its hysteresis. This case is recorded in the note on the crossings and stays open.
