@@ -175,7 +175,9 @@ VDDG, and the NOR pull-ups sit in an n-well tied to VSS, so all three are forwar
 the stage is enabled and return to zero bias in power-down. The kit's MOSFET models were fitted
 with reverse body bias, so these figures are an extrapolation. The vertical bipolars of the
 first two wells were bounded with the kit's bipolar models (see the note on the delay at
-ss_cold), and the PNP of the VSS well is not bounded yet. The second change made the XP side a
+ss_cold), and the PNP of the VSS wells is bounded by the kit's PNP scaled to their 5.6 um2 of p+
+diffusion, emitter at VDD: 4.1 nA of collector current at ff_hot and 0.01 nA at tt, while
+enabled only (``make char-integration``, bench pnp). The second change made the XP side a
 copy of the XN side, with a stronger feedback, to centre the window on REF (see the note on the
 hysteresis centre at fast, low supply and hot). It narrows the REF hold window that cases S2
 and A2 are about, and the project rows ``ref_hold``, ``function_low_hot`` and

@@ -10,7 +10,7 @@
 * against the same wire and driver load, and the offset spread falls by about root 2.
 
 * input inverter, PADI to XN
-* The NMOS mixes one long and two short fingers. Short fingers alone drift least but take the
+* The NMOS mixes long and short fingers, one to two. Short fingers alone drift least but take the
 * cold width past 250 mV, and long ones alone leave the centre 25 mV below REF at ss, 0.45 V, 0 C.
 xpi1 XN PADI VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1 ad=0.1305 as=0.261 pd=1.19 ps=2.38 ; drains shared in pairs, the only pull-up of XN on a falling pad at ss_cold
 xpi2 XN PADI VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1 ad=0.1305 as=0.261 pd=1.19 ps=2.38
@@ -56,7 +56,7 @@ xpfn1 XN XP VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.5 ad=0.1218 as=0.121
 xpfn2 XN XP VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpfn3 XN XP VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpfn4 XN XP VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnfn1 XN XP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 ; sets the lower point, 2.1 leaves 11 mV of margin at both ends of the width row
+xnfn1 XN XP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 ; sets the lower point, 2.1 leaves 6.4 and 10.6 mV of margin at the two ends of the width row on the drawn core
 xnfn2 XN XP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xnfn3 XN XP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xnfn4 XN XP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78

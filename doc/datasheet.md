@@ -91,7 +91,7 @@ The figures in this section come from `make char-integration` (extracted core, E
 
 REF drives only gates, but every pad edge kicks it through the gate capacitance of the reference inverter. A REF source of 100 kohm or less keeps the kick under 8 mV at every corner, and it settles within 1 mV in about 170 ns.
 
-The active current rises from 45 nA at tt to 1.7 uA at ff_hot (754 nW), because REF holds the reference inverter at its switching point. The specification sets active power at tt only, so the ff_hot figure is given for the supply budget and is not judged.
+The active current rises from 45 nA at tt to 1.7 uA at ff_hot (754 nW), because REF holds the reference inverter at its switching point. The specification sets active power at tt only, so the ff_hot figure is given for the supply budget and is not judged. The MOSFET models leave out the vertical PNP under each p+ diffusion of the n-wells tied to VSS. Bounded with the kit's PNP, it adds at most 4.1 nA at ff_hot and 0.01 nA at tt while enabled, and nothing in power-down.
 
 The ESD network has 10 x 10 um primary diodes (sky130_fd_pr__diode_pw2nd_05v5 to VSS and sky130_fd_pr__diode_pd2nw_05v5 to VDD), a 10-square res_high_po series resistor of about 4.4 kohm at tt, and 2 x 2 um secondary diodes at PADI. The primary diodes take a zap from the pad to either rail, and the secondary diodes carry only what the resistor lets through. If a primary diode holds the pad about 1 V beyond a rail during a zap, the resistor passes about 0.2 mA, and that is the current the secondary diodes are sized for. This is a hand estimate. No zap was simulated, because the diodes are simulated without series resistance to get their leakage right (about 16 pA at ff_hot), and the pad ring's ESD rules must confirm the primary size. With the pad driven 0.5 V beyond a rail in DC, the secondary clamp carries at most 0.53 uA (ff_hot, below VSS). The macro has no supply clamp, so the pad ring's own clamp must carry a zap from VDD to VSS.
 

@@ -1,6 +1,6 @@
 # Integration figures
 
-These are the figures that a chip integrator needs beyond the specification's rows. `make char-integration` runs `signoff sim char/integration.toml inputs kick supply esd --corner C --samples 0 -j 2` at tt, ss_cold and ff_hot, each at its own supply and temperature (about 6 minutes on two cores). The testbenches are char/integration_*.spice. Every figure comes from the extracted core (Magic, capacitance only) with the ESD network as a schematic, without mismatch.
+These are the figures that a chip integrator needs beyond the specification's rows. `make char-integration` runs `signoff sim char/integration.toml inputs kick supply esd pnp --corner C --samples 0 -j 2` at tt, ss_cold and ff_hot, each at its own supply and temperature (about 6 minutes on two cores). The testbenches are char/integration_*.spice. Every figure comes from the extracted core (Magic, capacitance only) with the ESD network as a schematic, without mismatch.
 
 | Figure | tt, 0.40 V, 27 C | ss_cold, 0.38 V, 0 C | ff_hot, 0.45 V, 70 C |
 |---|---|---|---|
@@ -16,9 +16,12 @@ These are the figures that a chip integrator needs beyond the specification's ro
 | Active power, worse pad state (nW) | 17.8 | 0.29 | 754 |
 | Secondary clamp, PAD at VDD + 0.5 V / VSS - 0.5 V (uA) | 0.006 / 0.034 | 0.0003 / 0.005 | 0.31 / 0.53 |
 | Series resistor, same (uA) | 0.006 / 0.034 | 0.0002 / 0.005 | 0.31 / 0.53 |
+| PNP of the VSS-tied n-wells, bound (nA) | 0.010 | 0.0001 | 4.1 |
 | Whole pad, same (uA) | 0.038 / 0.70 | 0.002 / 0.11 | 1.96 / 8.10 |
 
 Currents are positive into the pin. The pad currents are the leakage of the four clamp diodes, since REF and PADI drive gates only. We take each state's current over its last 20 us, after 100 us enabled or 400 us disabled, because XP takes some 60 us to settle at ss_cold and REF carries its displacement current meanwhile. The kick is the largest excursion of REF from its level before a rail-to-rail pad step with a 100 ns edge, the worse of the two edges. With 1 Mohm it grows to 33 mV at ff_hot, so a shared REF should be fed from 100 kohm or less.
+
+The PNP row bounds the vertical PNP that each p+ diffusion of the 14 PMOS in the VSS-tied n-wells forms with the substrate, which the MOSFET models leave out. It uses the kit's 3.4 x 3.4 um PNP with its emitter at VDD, scaled to the 5.6 um2 of p+ in the extracted core, and flows only while enabled. At ff_hot it adds at most 0.25 % to the active current.
 
 The active current rises more than 2000 times from ss_cold to ff_hot, because REF biases one inverter pair at mid-supply. The active-power row is judged at tt only.
 
