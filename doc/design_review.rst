@@ -6,7 +6,8 @@ the locked rows, with hand calculation and the kit's model cards but no simulati
 below was fixed in the plan before the circuits were drawn up, and none of them eased a limit of
 the specification. A second reading of the plan later added two more cases (S1 and S2), which we
 checked by simulation. A reading of the as-built netlists, testbenches and notes, with a few
-mismatch runs, added four more (A1 to A4).
+mismatch runs, added four more (A1 to A4). Enable runs with the pad held inside the window
+added A5.
 
 The last column says which test or run covers the finding. "Now" means it runs in CI today,
 "later" means it comes with a part that is not built yet and is listed in ``signoff/pending``.
@@ -165,6 +166,12 @@ The last column says which test or run covers the finding. "Now" means it runs i
        n-well on VSS, forward biased only while enabled, for the delay. The worst of 20 samples is
        3.30 us for the enable and 1.69 us for the delay (schematic, default seed).
      - Now: project rows ``enable_mismatch`` and ``delay_mismatch`` (20 samples, ss_cold).
+   * - A5
+     - A pad inside the window or just above the upper point can release an unsettled latch,
+       and one output pulses at enable.
+     - minor
+     - Datasheet claim narrowed to a pad at a rail.
+     - No row. ``enable_glitches`` drives the rails only.
 
 Later changes
 -------------

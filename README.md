@@ -23,7 +23,7 @@ HOUPAD has no synthesisable logic, because the enable decoding, the release logi
  EN ----------------------------------------------------------------+
 ```
 
-READY (left out of the diagram) watches XN, DN and DP and releases CLAMP once VDDG is up and the three show a valid state. It is a NOR with LOWG, a VDDG level detector fed from VDD, so it is held low in power-down and at the start of every enable. While the outputs are clamped it also presets XN from PADI, so the latch powers up in the pad's state. The header, the driver, NOR and release NMOS, and the pull-ups of the driver, NOR, VALID and READY sit in wells that are forward biased only while the stage is enabled.
+READY (left out of the diagram) watches XN, DN and DP and releases CLAMP once VDDG is up and the three show a valid state. It is a NOR with LOWG, a VDDG level detector fed from VDD, so it is held low in power-down and at the start of every enable. While the outputs are clamped it also presets XN from PADI, so with the pad at a rail the latch powers up in the pad's state. The header, the driver, NOR and release NMOS, and the pull-ups of the driver, NOR, VALID and READY sit in wells that are forward biased only while the stage is enabled.
 
 | Block | File | Role |
 |---|---|---|

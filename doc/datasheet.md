@@ -4,7 +4,7 @@ HOUPAD is a hard input-pad macro for SKY130 implantable chips. It brings a 0.4 V
 
 The pad passes through a dual-diode ESD network with a poly series resistor into PADI. A fully differential Schmitt trigger made only of CMOS inverters compares PADI with the REF pin. An input inverter drives XN from PADI and a copy of it drives XP from REF, and a cross-coupled inverter pair across XN and XP closes the latch. The hysteresis window is therefore centred on REF, which is set to VDD/2 for every figure below. A buffer turns XN into DN and DP, and two NOR gates pass them to OUTN and OUTP.
 
-While EN is low a PMOS header disconnects the Schmitt trigger and the driver from VDD, and the NOR gates hold both outputs low. When EN rises, the release logic keeps the outputs clamped until the gated supply is up and the latch shows a valid state, and it presets the latch from the pad in the meantime. The enable testbench sees no glitch on either output at any corner.
+While EN is low a PMOS header disconnects the Schmitt trigger and the driver from VDD, and the NOR gates hold both outputs low. When EN rises, the release logic keeps the outputs clamped until the gated supply is up and the latch shows a valid state, and it presets the latch from the pad in the meantime. With the pad at either rail, the enable testbench sees no glitch on either output at any corner. With the pad inside the window, or just above the upper switching point, the latch can be released before it has settled, and one output then pulses before the outputs settle.
 
 The macro has no feedback amplifier and no self-biased block. Its start-up is the enable row below, and no stability figure applies. It has no synthesisable logic either, because the enable decoding, the release logic and the isolation are transistors inside the core and are judged by its testbenches.
 
@@ -16,7 +16,7 @@ The macro has no feedback amplifier and no self-biased block. Its start-up is th
 |---|---|---|
 | PAD | input | bond-pad node, 0 to VDD, must be driven |
 | REF | input | hysteresis centre, VDD/2 for every figure here |
-| EN | input | high enables, low powers the stage down and holds both outputs low |
+| EN | input | high enables, low powers the stage down and holds both outputs low. After EN falls, the outputs go low only once CLAMP has pulled them down, which takes microseconds at ss_cold. |
 | OUTP | output | high above the upper switching point |
 | OUTN | output | complement of OUTP |
 | VDD | supply | always-on supply |
@@ -58,7 +58,7 @@ The project adds its own rows to the same run. They are all met.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Glitches on enable, every corner | 0 | 0 | every corner |
+| Glitches on enable, pad at either rail, every corner | 0 | 0 | every corner |
 | Enable time over 20 mismatch samples | at most 5 us | 3.42 us | ss_cold |
 | Outputs hold when the pad returns to mid-supply | 0 errors | 0 | every corner |
 | Both latch states kept, 20 samples at 0.38 V, 70 C | every sample | 20 of 20 | ss_cold and ff_hot |
@@ -70,7 +70,7 @@ The model errors at each corner are 0.64 and 0.45 mV at tt, 1.34 and 0.42 mV at 
 
 ![Hysteresis width over supply and temperature](plot_width.png)
 
-At ss_cold the switching points depend on how fast the pad moves. On a ramp 100 times slower than the testbench's 0.4 mV/us they move inward by 17 mV (upper) and 16 mV (lower), because XP follows slowly (scratch run of the extracted core, recorded in the note on the model fit). At ff_hot they move by under 0.5 mV (extracted core), and at tt by about 1 mV (the schematic Schmitt trigger alone).
+At ss_cold the switching points depend on how fast the pad moves. On a ramp 100 times slower than the testbench's 0.4 mV/us they move inward and the window narrows by about a fifth, because XP follows slowly. At ff_hot they move by under 0.5 mV (extracted core), and at tt by about 1 mV (the schematic Schmitt trigger alone).
 
 ![Delay and enable at ss_cold](plot_delay_enable.png)
 

@@ -8,6 +8,6 @@ Three causes were found, one at a time, in scratch runs that compared the model 
 - The device sweeps bottom out on the simulator's gmin across the drain junction (1 pS), which at 0 C is within a decade of the off current and bent the fitted slope. The fit now carries a drain conductance beside the channel and leaves it out of the model, and samples the drain from 5 mV, because a latched node sits a few mV off its rail.
 - At ff_hot the header drops 16 mV at idle and about 17 mV more while the latch flips, which lifts the core's lower point by 8 mV over a stiff VDDG. The model is now fed through the schematic's header with the rest of the VDDG load as a constant sink. Its lower point is the most sensitive figure (10 % on the input PMOS or the XN feedback NMOS moves it 8 mV), so the fit weights the top decade of each curve five times the bottom one.
 
-These runs also showed that at ss_cold the core's switching points depend on the ramp. On the testbench's 0.4 mV/us they are 271.9 and 89.0 mV, and on a ramp 100 times slower 254.6 and 105.3 mV, because XP follows slowly. The model bench uses the testbench's ramp, so the model must get the node capacitances roughly right as well.
+These runs also showed that at ss_cold the switching points move inward on a slower pad ramp, because XP follows slowly. The model bench uses the testbench's ramp, so the model must get the node capacitances roughly right as well.
 
 The errors are now 0.6 and 0.5 mV at tt, 1.3 and 0.4 mV at ss_cold, and 1.5 and 6.1 mV at ff_hot (upper and lower).
