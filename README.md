@@ -85,11 +85,11 @@ The figures below come from the whole sign-off run (`signoff run signoff/houpad.
 | inband_low_hot | max 0 | 0 | ff 0.38 V 70 C | met | 0 | met |
 | enable_mismatch | max 5 us | 3.42 | ss_cold sample 9 | 1.46x | 1.75 | 2.85x |
 | delay_mismatch | max 2 us | 1.58 | ss_cold sample 5 | 1.27x | 1.10 | 1.81x |
-| model_utp | max 10 mV | 1.49 | ff_hot | 6.7x | | |
+| model_utp | max 10 mV | 1.54 | ff_hot | 6.5x | | |
 | model_ltp | max 10 mV | 6.09 | ff_hot | 1.64x | | |
 | centre_tracking | max 20 mV (stretch) | 25.0 | tt | missed | 24.6 | missed |
 
-Hysteresis widths span the nine supply and temperature points of each corner. On the extracted core they run from 97.5 to 239.4 mV at tt, 120.8 to 236.7 mV at ss_cold and 56.4 to 221.0 mV at ff_hot. centre_tracking is a stretch row and gates nothing. The model rows compare the model with the extracted core and have no schematic column. Their errors are 0.64 and 0.45 mV at tt, 1.34 and 0.42 mV at ss_cold, and 1.49 and 6.09 mV at ff_hot (upper and lower). The whole run ends in SIGNOFF PASS, and both planted faults are caught: the driver fed from XP in the layout (function_typ, 16 errors) and a feedback finger left out of the schematic (model_ltp, 10.2 to 14.4 mV). The crossings outside the three sign-off corners are recorded in the note on the crossings, on the extracted core. Every crossing of slow and fast process passes, but at the PDK's skewed process files (sf and fs) the Schmitt trigger loses its hysteresis, which is listed in signoff/pending.
+Hysteresis widths span the nine supply and temperature points of each corner. On the extracted core they run from 97.5 to 239.4 mV at tt, 120.8 to 236.7 mV at ss_cold and 56.4 to 221.0 mV at ff_hot. centre_tracking is a stretch row and gates nothing. The model rows compare the model with the extracted core and have no schematic column. Their errors are 0.64 and 0.45 mV at tt, 1.34 and 0.42 mV at ss_cold, and 1.54 and 6.09 mV at ff_hot (upper and lower). The whole run ends in SIGNOFF PASS, and both planted faults are caught: the driver fed from XP in the layout (function_typ, 16 errors) and a feedback finger left out of the schematic (model_ltp, 10.2 to 14.4 mV). The crossings outside the three sign-off corners are recorded in the note on the crossings, on the extracted core. Every crossing of slow and fast process passes, but at the PDK's skewed process files (sf and fs) the Schmitt trigger loses its hysteresis, which is listed in signoff/pending.
 
 ## Building and testing
 

@@ -50,7 +50,7 @@ Every figure comes from the whole sign-off run, `signoff run signoff/houpad.toml
 | Active power | at most 40 nW | 17.8 nW | tt | 2.24x | extracted core |
 | Power-down current | at most 5 nA | 3.78 nA | ff_hot | 1.32x | extracted core |
 | Outputs while disabled | at most 10 % of VDD | 0.000026 % | ff_hot | large | extracted core |
-| Model, upper switching point | at most 10 mV | 1.49 mV | ff_hot | 6.7x | model against extracted core |
+| Model, upper switching point | at most 10 mV | 1.54 mV | ff_hot | 6.5x | model against extracted core |
 | Model, lower switching point | at most 10 mV | 6.09 mV | ff_hot | 1.64x | model against extracted core |
 | Centre tracking, REF 0.15 to 0.25 V (stretch) | at most 20 mV | 25.0 mV | tt | missed | extracted core |
 
@@ -66,7 +66,7 @@ The project adds its own rows to the same run. They are all met.
 | Hold at ff, 0.38 V, 70 C | 0 errors | 0 | ff_hot |
 | Delay over 20 mismatch samples | at most 2 us | 1.58 us | ss_cold |
 
-The model errors at each corner are 0.64 and 0.45 mV at tt, 1.34 and 0.42 mV at ss_cold, and 1.49 and 6.09 mV at ff_hot (upper and lower switching point). The centre-tracking row is a stretch goal and gates nothing. The width over supply and temperature is plotted below, from the same testbench run through `make plots`.
+The model errors at each corner are 0.64 and 0.45 mV at tt, 1.34 and 0.42 mV at ss_cold, and 1.54 and 6.09 mV at ff_hot (upper and lower switching point). The centre-tracking row is a stretch goal and gates nothing. The width over supply and temperature is plotted below, from the same testbench run through `make plots`.
 
 ![Hysteresis width over supply and temperature](plot_width.png)
 
