@@ -6,8 +6,8 @@ the locked rows, with hand calculation and the kit's model cards but no simulati
 below was fixed in the plan before the circuits were drawn up, and none of them eased a limit of
 the specification. A second reading of the plan later added two more cases (S1 and S2), which we
 checked by simulation. A reading of the as-built netlists, testbenches and notes, with a few
-mismatch runs, added four more (A1 to A4). Enable runs with the pad held inside the window
-added A5.
+mismatch runs, added four more (A1 to A4). Enable runs with the pad held inside the window,
+or just above it, added A5.
 
 The last column says which test or run covers the finding. "Now" means it runs in CI today,
 "later" means it comes with a part that is not built yet and is listed in ``signoff/pending``.

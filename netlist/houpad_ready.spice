@@ -28,10 +28,11 @@ xprl RELEASE CLAMP VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=
 xnrl RELEASE CLAMP VSS VDDG sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Preset the latch while clamped. With the pad low, XN is pulled up from the first moment
-* VDDG rises, so the Schmitt trigger powers up in the pad's state. The pull-up also acts on
-* a pad up to about a PMOS threshold below VDDG, so a pad inside the window or just above
-* the upper switching point is preset to the pad-low state and can be released in it before
-* the input inverter overturns it. The assist is off once CLAMP has fallen.
+* VDDG rises, so the Schmitt trigger powers up in the pad's state. With the cross-coupled
+* pull-ups it also acts on a pad up to about a PMOS threshold below VDDG, so a pad inside
+* the window or just above the upper switching point is preset to the pad-low state and can
+* be released in it before the input inverter overturns it. The assist is off once CLAMP has
+* fallen.
 xpa1 assist PADI VDDG VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; beats xnfn at ss_cold
 xpa2 XN RELEASE assist VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; wider than xpa1, so the switch drops little
 
